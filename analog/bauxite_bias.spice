@@ -24,18 +24,27 @@ XMP2 VBP segment VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u
 XMP3 VBP VBP VDD VDD sg13_lv_pmos w=9.48u l=2u ng=1 as=3.223p ad=3.223p ps=19.64u pd=19.64u
 
 * top cascode gate, self-cascode
-* XMQ4 runs at twice the top cascodes' density and XMQ3 sits partly in triode.
-* Together they leave 0.11 V across the fold sources in low mode and 0.23 V in fast
-* mode, which follows the fold sources' own saturation voltage in both.
+* XMQ3 sits partly in triode under XMQ4 and sets the fold sources' V_SD: 0.13 V in low
+* mode. A fixed ratio would give 0.3 V at ten times the current, which leaves the top
+* cascodes in triode, so fast mode adds XMQ5 beside XMQ3 for 0.19 V.
 XMQ1 VCP IREF VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ2 VCP segment VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
-XMQ3 cascode_p VCP VDD VDD sg13_lv_pmos w=0.9u l=1.2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMQ3 cascode_p VCP VDD VDD sg13_lv_pmos w=0.7u l=1.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMQ4 VCP VCP cascode_p VDD sg13_lv_pmos w=7.86u l=1u ng=1 as=2.672p ad=2.672p ps=16.4u pd=16.4u
+XMQ5 cascode_p segment_p VDD VDD sg13_lv_pmos w=0.7u l=1.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMQ6 segment_p TAIL_FAST VCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ7 segment_p TAIL_SLOW VCP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ8 segment_p TAIL_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bottom cascode gate, self-cascode fed from a VBP copy
+* the same scheme for the bottom mirror's V_DS: 0.14 V low, 0.2 V fast with XMN4
 XMN1 VCN VBP VDD VDD sg13_lv_pmos w=9.48u l=2u ng=1 as=3.223p ad=3.223p ps=19.64u pd=19.64u
 XMN2 VCN VCN cascode_n VSS sg13_lv_nmos w=2.96u l=1u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u
 XMN3 cascode_n VCN VSS VSS sg13_lv_nmos w=0.66u l=2.5u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u
+XMN4 cascode_n segment_n VSS VSS sg13_lv_nmos w=0.66u l=4.85u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u
+XMN5 segment_n TAIL_FAST VCN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN6 segment_n TAIL_SLOW VCN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN7 segment_n TAIL_SLOW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * class-AB stack, pMOS side: copies of the output pMOS and of XMABP
 * XMA3 and XMB3 were sized in simulation for about 15 uA of output current at tt

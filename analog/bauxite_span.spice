@@ -10,20 +10,20 @@
 
 xmode VDD VSS TAIL_FAST COMP_FAST tail_slow comp_slow bauxite_mode
 xbias VDD VSS IREF TAIL_FAST tail_slow vtail vsw vbp vcp vcn vabp vabn bauxite_bias
-xinput VDD VSS INP INN vtail vsw ndp ndm pdp pdm bauxite_input
-xsumming VDD VSS ndp ndm pdp pdm vbp vcp vcn vabp vabn gp gn casp casn bauxite_summing
+xinput VDD VSS INP INN vtail vsw casp ndm casn pdm bauxite_input
+xsumming VDD VSS casp ndm casn pdm vbp vcp vcn vabp vabn gp gn bauxite_summing
 xoutput VDD VSS gp gn vabp vabn OUT bauxite_output
 xmiller VDD VSS OUT casp casn COMP_FAST comp_slow bauxite_miller
 
 * wire loads
-xwire_ndp ndp VSS cparasitic c=15f
+* The output-side pair drains are the cascode sources (casp, casn), so their
+* route to the summing stage and the Miller capacitors carries both loads.
 xwire_ndm ndm VSS cparasitic c=15f
-xwire_pdp pdp VSS cparasitic c=15f
 xwire_pdm pdm VSS cparasitic c=15f
+xwire_casp casp VSS cparasitic c=35f
+xwire_casn casn VSS cparasitic c=35f
 xwire_gp gp VSS cparasitic c=20f
 xwire_gn gn VSS cparasitic c=20f
-xwire_casp casp VSS cparasitic c=20f
-xwire_casn casn VSS cparasitic c=20f
 xwire_out OUT VSS cparasitic c=50f
 
 .ends bauxite_span
