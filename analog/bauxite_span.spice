@@ -9,10 +9,10 @@
 .subckt bauxite_span VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST
 
 xmode VDD VSS TAIL_FAST COMP_FAST tail_slow comp_slow bauxite_mode
-xbias VDD VSS IREF TAIL_FAST tail_slow vtail vsw vbp vcp vcn vabp vabn bauxite_bias
+xbias VDD VSS IREF TAIL_FAST tail_slow vtail vsw vbn vcp vcn vabp vabn bauxite_bias
 xinput VDD VSS INP INN vtail vsw casp ndm casn pdm bauxite_input
-xsumming VDD VSS casp ndm casn pdm vbp vcp vcn vabp vabn gp gn bauxite_summing
-xoutput VDD VSS gp gn vabp vabn OUT bauxite_output
+xsumming VDD VSS casp ndm casn pdm vbn vcp vcn vabp vabn gp gn bauxite_summing
+xoutput VDD VSS gp gn vabp vabn OUT TAIL_FAST tail_slow bauxite_output
 xmiller VDD VSS OUT casp casn COMP_FAST comp_slow bauxite_miller
 
 * wire loads

@@ -1,13 +1,16 @@
 * BAUXITE-SPAN folded cascode summing stage
-.subckt bauxite_summing VDD VSS NDP NDM PDP PDM VBP VCP VCN VABP VABN GP GN
+.subckt bauxite_summing VDD VSS NDP NDM PDP PDM VBN VCP VCN VABP VABN GP GN
 
-* top fold sources, 4.5 uA low and 45 uA fast
 * NDP and PDP, the output-side fold nodes, are also the cascode sources where the
-* Miller capacitors land (CASP and CASN at the top level)
-* 1.5 times the tail, so a fully steered nMOS pair never empties a branch
-* W/L 64 keeps the saturation voltage near 0.16 V in fast mode, under the output pMOS V_SG
-XMS1 NDM VBP VDD VDD sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XMS2 NDP VBP VDD VDD sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+* Miller capacitors land (CASP and CASN at the top level).
+
+* top mirror, gates on the left cascode's drain
+* This low-voltage mirror needs its V_GS above its own V_DS and the cascode's. Placed
+* at the bottom in nMOS it fell to 0.07 V of V_GS at ff_hot and the follower took 25 mV
+* of offset; the pMOS threshold stays near 0.26 V there. W/L 128 for 0.13 V of V_SD,sat
+* at 40 uA, and 72 um2 keeps its pole near 100 MHz in fast mode.
+XMS1 NDM left_p VDD VDD sg13_lv_pmos w=96u l=0.75u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
+XMS2 NDP left_p VDD VDD sg13_lv_pmos w=96u l=0.75u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 
 * top cascodes
 * weak inversion for the most gm per current (gain margin of the complex pole pair)
@@ -15,17 +18,18 @@ XMC1 left_p VCP NDM VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.
 XMC2 GP VCP NDP VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * floating current source, a copy of the class-AB control
-XMFP left_n VABP left_p left_p sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XMFN left_p VABN left_n VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMFP left_n VABP left_p left_p sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMFN left_p VABN left_n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * bottom cascodes
-XMD1 left_n VCN PDM VSS sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMD2 GN VCN PDP VSS sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* L = 2 um for output resistance, which sets the DC gain at the hot corners
+XMD1 left_n VCN PDM VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMD2 GN VCN PDP VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
-* bottom mirror, gates on the left cascode's drain
-* W/L 10 leaves about 0.18 V of saturation voltage in fast mode under GN;
-* 100 um2 holds its offset share near 0.6 mV with its pole above 50 MHz
-XMB1 PDM left_n VSS VSS sg13_lv_nmos w=32u l=3.2u ng=4 as=10.24p ad=6.08p ps=57.28u pd=33.52u
-XMB2 PDP left_n VSS VSS sg13_lv_nmos w=32u l=3.2u ng=4 as=10.24p ad=6.08p ps=57.28u pd=33.52u
+* bottom fold sinks from VBN, 4.8 uA low and 42 uA fast at tt
+* 1.4 times the tail, so a fully steered pMOS pair never empties a branch.
+* W/L 40 keeps V_DS,sat near 0.13 V under GN; 200 um2 for the offset.
+XMB1 PDM VBN VSS VSS sg13_lv_nmos w=89.6u l=2.24u ng=8 as=20.38p ad=17.02p ps=115.6u pd=92.64u
+XMB2 PDP VBN VSS VSS sg13_lv_nmos w=89.6u l=2.24u ng=8 as=20.38p ad=17.02p ps=115.6u pd=92.64u
 
 .ends bauxite_summing
