@@ -10,18 +10,19 @@ The input stage is a constant-gm stage. Complementary nMOS and pMOS pairs run in
    IREF (1 uA)                                  TAIL_FAST, COMP_FAST
         |                                               |
   +-----v-------------------------------------+  +------v--------+
-  | bias: mirrors, cascode and class-AB bias  |<-| mode          |
-  +----+-----------------+---------------+----+  | buffers and   |
-       | VTAIL, VSW      | VBP VCP VCN   | VABP  | complements   |
-       |                 | VABP VABN     | VABN  +------+--------+
+  | bias: mode-switched masters, cascode and  |<-| mode          |
+  | class-AB bias, switch voltage VSW         |  | complements   |
+  +----+-----------------+---------------+----+  +------+--------+
+       | VTAIL, VSW      | VBN VCP VCN   | VABP         |
+       |                 | VABP VABN     | VABN         |
        v                 v               v              |
   +----------+       +----------+     +----------+      |
-  | input    | NDP   | summing  | GP  | output   |      |
-  | n pair   | NDM   | folded   | GN  | class-AB |      |
-  | p pair   |------>| cascodes |---->| control, |--+---|-------> OUT
-  | switch,  | PDP   |          |     | CS pair  |  |   |
-  | mirror   | PDM   +----^-----+     +----------+  |   |
-  +--^----^--+            |                         |   |
+  | input    | CASP  | summing  | GP  | output   |      |
+  | n pair   | NDM   | pMOS top | GN  | class-AB |      |
+  | p pair   |------>| mirror,  |---->| control, |--+---|-------> OUT
+  | switch,  | CASN  | cascodes,|     | CS pair  |  |   |
+  | mirror   | PDM   | nMOS sink|     | segments |  |   |
+  +--^----^--+       +----^-----+     +----------+  |   |
      |    |               | CASP, CASN  +--------+  |   |
     INP  INN              +-------------| miller |<-+   |
                                         |        |<-----+
@@ -32,15 +33,27 @@ Every block is one hand-written SPICE subcircuit in `analog/`, and the top only 
 
 | Block | Function | Ports |
 |---|---|---|
-| bauxite_bias | 1 uA reference mirror, mode-switched master currents, bias for every current source and cascode, switch voltage VSW, class-AB diode stacks | VDD VSS IREF TAIL_FAST TAIL_SLOW VTAIL VSW VBP VCP VCN VABP VABN |
+| bauxite_bias | 1 uA reference diode, mode-switched master currents, gates for the tail, the fold sinks and both cascodes, switch voltage VSW, class-AB diode stacks | VDD VSS IREF TAIL_FAST TAIL_SLOW VTAIL VSW VBN VCP VCN VABP VABN |
 | bauxite_input | nMOS and pMOS pairs, tail source, current switch and 1:1 mirror | VDD VSS INP INN VTAIL VSW NDP NDM PDP PDM |
-| bauxite_summing | folded cascode summing stage with its floating current source | VDD VSS NDP NDM PDP PDM VBP VCP VCN VABP VABN GP GN CASP CASN |
-| bauxite_output | floating class-AB control and the common-source output pair | VDD VSS GP GN VABP VABN OUT |
-| bauxite_miller | cap_cmim Miller capacitors from OUT to CASP and CASN, with a switched section | VDD VSS OUT CASP CASN COMP_FAST COMP_SLOW |
-| bauxite_mode | buffers and complements for the two mode controls | VDD VSS TAIL_FAST COMP_FAST TAIL_SLOW COMP_SLOW |
+| bauxite_summing | folded cascode summing stage with its floating current source | VDD VSS NDP NDM PDP PDM VBN VCP VCN VABP VABN GP GN |
+| bauxite_output | floating class-AB control and the common-source output pair with its fast-mode segments | VDD VSS GP GN VABP VABN OUT TAIL_FAST TAIL_SLOW |
+| bauxite_miller | cap_cmim Miller capacitors from OUT to CASP and CASN, with a low-mode section | VDD VSS OUT CASP CASN COMP_FAST COMP_SLOW |
+| bauxite_mode | complements of the two mode controls | VDD VSS TAIL_FAST COMP_FAST TAIL_SLOW COMP_SLOW |
 | bauxite_span | top level | VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST |
 
 TAIL_FAST and COMP_FAST are high (VDD) in fast mode. Until the mode sequencer exists, the benches drive both from one mode level.
+
+## Design
+
+A pMOS tail (3.3 uA low, 32 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. Both pairs have 240 um2 per device and run in weak inversion, so their gm follows the current they get.
+
+The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.8 uA low, 42 uA fast). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
+
+The output pair is class AB, with 10 uA of quiescent current in low mode and 131 uA in fast mode at tt. In low mode only a small part of each output transistor conducts, which keeps V_GS high enough at the hot corners for the two devices stacked above GP and below GN. Fast mode switches in the rest, at the transistors' gates, together with matching segments in the class-AB stacks.
+
+Mode changes never put a switch in series with a current path. The bias masters, the cascode-bias self-cascodes, the output pair and the stacks switch segments at their gates, and the Miller capacitors switch a 0.25 pF section per side at the cascode end, with the free plate held at the rail beside it. The Miller capacitance is 4.5 pF in low mode and 4.0 pF in fast mode.
+
+Compared with the plan, VBP stays inside the bias block, the summing stage takes VBN for its sinks, it has no CASP and CASN ports of its own (they are NDP and PDP), and the output block takes the two tail controls for its segments. The reasons are in the design failure notes.
 
 ## Using it
 
@@ -65,17 +78,37 @@ signoff is a tool the project needs and does not come from Debian, so CI stops i
 
 ## Results at tt
 
-This table is filled from the spec table of the CI run and names that run. Each figure says whether it comes from the schematic, the extracted layout or the model.
+Figures from the CI run of commit ffd84c5 (the commit that added the review figures and the rail-end pair rows), simulated on the schematic of every block with junction areas and estimated wire loads. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot) in that run.
 
-| Row | Specification | Low mode | Fast mode | Netlist | Run |
-|---|---|---|---|---|---|
-| not run yet | | | | | |
+| Row | Specification | Low mode | Fast mode | Worst corner |
+|---|---|---|---|---|
+| gm_variation (low mode) | at most 20 % | 16.4 % | | 27.4 % at ff_hot, open |
+| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.97 mV | tt only |
+| offset_shift (fast mode, worst of 40) | at most 4 mV | | 2.07 mV | tt only |
+| dc_gain | at least 70 dB | 77.8 dB | 79.8 dB | 70.8 dB at ff_hot, low mode |
+| ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.83 MHz | 13.7 MHz | 1.30 and 9.30 MHz at ss_hot |
+| phase_margin | at least 55 deg | 76.3 deg | 65.5 deg | 62.4 deg at ff_hot, fast mode |
+| gain_margin | at least 10 dB | 15.4 dB | 13.0 dB | 11.8 dB at ss_cold, fast mode |
+| idd_low, idd_fast | 40 uA, 300 uA | 26.7 uA | 270.8 uA | tt only |
+| function_typical, function_corners | at most 5 mV | 0.81 mV | 0.52 mV | 3.08 mV at ff_hot, low mode |
+| step_overshoot | at most 25 % | 0.2 % | 3.6 % | 4.4 % at ff_hot, fast mode |
+| startup | at most 50 us | 0 us | 0 us | 0.59 us at ss_hot, low mode |
+| headroom_p, headroom_n (project rows) | at least 25 mV | 205, 357 mV | 136, 301 mV | 40.8 mV at ss_cold, fast mode |
+| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 132, 0.4 mV | 175, 30 mV | -102 mV at ff_hot, open |
 
-Bench times come from `report.json` of the same run (`tools/bench_times.py`).
+A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%. The stretch rows are missed: gm variation 16.4 % against 8 % and offset sigma 0.97 mV against 0.8 mV. The model and sequencer rows are not measured yet.
+
+Bench times from the same run, on 8 cores (82 runs, 300 s of simulation, 50 s of wall time for the whole of `make test`):
 
 | Bench | Runs | Summed s | Longest run s |
 |---|---|---|---|
-| not run yet | | | |
+| gm | 8 | 172.0 | 23.9 |
+| follower | 8 | 44.4 | 6.2 |
+| offset | 40 | 32.5 | 1.2 |
+| startup | 8 | 17.4 | 2.4 |
+| loop | 8 | 13.6 | 2.1 |
+| headroom | 8 | 12.6 | 2.1 |
+| supply | 2 | 7.8 | 3.9 |
 
 ## Open items
 
