@@ -1,9 +1,9 @@
 * BAUXITE-SPAN input core
 .subckt bauxite_input VDD VSS INP INN VTAIL VSW NDP NDM PDP PDM
 
-* pMOS tail, 3.3 uA low and 32 uA fast at tt
+* pMOS tail, 3.7 uA low and 36 uA fast at tt
 * wide, so it stays saturated with 0.24 V across it in fast mode at mid-supply
-XMTAIL csp VTAIL VDD VDD sg13_lv_pmos w=360u l=1u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
+XMTAIL csp VTAIL VDD VDD sg13_lv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 
 * pMOS pair, well at VDD
 * 240 um2 each for the offset; gm/I of 32 per volt in low mode
@@ -23,9 +23,11 @@ XMM1 mirror mirror VSS VSS sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u
 XMM2 csn mirror VSS VSS sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * nMOS pair
-* 240 um2 each; weak inversion, gm/I of 32 per volt in low mode like the pMOS pair
-XMN1 NDP INP csn VSS sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-XMN2 NDM INN csn VSS sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+* 120 um2 each, at twice the density of a 240 um2 pair: at VCM = VDD its V_GS has to
+* cover the top mirror's V_SD, and at 120/2 um it kept only 28 mV of V_DS at ff_hot,
+* which cost 27% of gm variation there. At 60/2 um it keeps 47 mV.
+XMN1 NDP INP csn VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMN2 NDM INN csn VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * wire loads
 XCW1 csp VSS cparasitic c=20f

@@ -36,13 +36,15 @@ if miss_end > 5m
   echo "Error: output still $&miss_end_mv mV from its input at 80 us"
 end
 
-* last sample outside 5 mV after the ramp, then its crossing back in
+* last sample outside 5 mV after the ramp
+* A crossing measure found nothing when that sample was the one at 90% itself,
+* so the settling time is read from the sample times, plus the largest time step (50 ns)
+* to err on the long side.
 let outside = time*(miss gt 5m)*(time ge ramp_90)
 let last_outside = vecmax(outside)
 let settle_us = 0
 if last_outside > 0
-  meas tran settle_time when miss=5m cross=last from=$&ramp_90 to=80u
-  let settle_us = 1e6*(settle_time - ramp_90)
+  let settle_us = 1e6*(last_outside - ramp_90 + 50n)
 end
 echo "miss_end_mv = $&miss_end_mv"
 echo "settle_us = $&settle_us"

@@ -43,7 +43,15 @@ Top mirror pole
 
 The first pMOS top mirror was 256/2 um, with about 1000 um2 of gate on one node. Its pole fell near the fast-mode crossover and the phase margin dropped to 52.5 degrees at tt in fast mode. The mirror is now 96/0.75 um with the same W/L, and the fast-mode phase margin is back above 60 degrees.
 
-nMOS pair at the top rail (open)
---------------------------------
+nMOS pair at the top rail (partly open)
+---------------------------------------
 
-At VCM = VDD the nMOS pair carries the whole tail, and its drains sit one top-mirror V_SD below VDD while its sources sit one V_GS below the input. At ss_hot and ff_hot the long-channel nMOS threshold is near 0.1 V, the pair's V_GS is about 0.12 V, and its V_DS falls to 49 mV (ss_hot) and 28 mV (ff_hot), well under 4 UT. Its drain conductance then takes about a third of its signal, and the gm bench reads 27% of gm variation at ff_hot against 20%. Two changes were tried and recorded on the gm bench (schematic, low mode): a 3/4 tail mirror instead of 4/5 left ff_hot at 28.0% and moved ss_cold from 18.7% to 23.5%, so it was taken back, and a denser nMOS pair was rejected on paper because it would lower the fast-mode gm at the top end, where the fast-mode bandwidth has the least margin. The row stays open.
+At VCM = VDD the nMOS pair carries the whole tail, and its drains sit one top-mirror V_SD below VDD while its sources sit one V_GS below the input. At ss_hot and ff_hot the long-channel nMOS threshold is near 0.1 V. With 120/2 um devices the pair's V_DS fell to 49 mV (ss_hot) and 28 mV (ff_hot), well under 4 UT, its drain conductance took about a third of its signal, and the gm bench read 27% of gm variation at ff_hot against 20%.
+
+Three changes were tried (schematic; gm variation from the gm bench, the rest as noted):
+
+1. A 3/4 tail mirror instead of 4/5 left ff_hot at 28.0% and moved ss_cold from 18.7% to 23.5%, so it was taken back.
+2. A 60/2 um nMOS pair (twice the density, half the area) raised its V_DS at VCM = VDD to 47 mV at ff_hot and brought the gm variation to 14.9% there, but its lower gm in fast mode left ugb_fast at 8.0 MHz at ss_hot in the loop-gain deck used during design.
+3. The same pair with the tail back at 400/1 um (36 uA in fast mode at tt) gives 8.7 MHz at ss_hot and a gain margin of at least 11.5 dB on the loop bench, and gm variation of at most 17% over the four corners. The offset sigma at tt went from 0.97 mV to 0.95 mV over the same 40 seeds (offset bench). This is the design as it stands.
+
+The gm rows are met, but the pair still has less than 4 UT of V_DS at the top rail at ss_hot and ff_hot (pair_rail_n), which stays on the pending list.
