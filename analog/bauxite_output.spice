@@ -3,11 +3,11 @@
 
 * floating class-AB control
 * pMOS well tied to its source (GP), so the stack needs no body-effect headroom at 1.08 V.
-* Wide, so that their V_DS,sat stays under the 0.12 V left between GP and GN at ss_cold.
+* Wide, for a low V_DS,sat: at ss_cold only about 0.1 V is left between GP and GN.
 XMABP GN VABP GP GP sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMABN GP VABN GN VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* common-source output pair, 10 uA low and 131 uA fast at tt
+* common-source output pair, 10 uA low and 134 uA fast at tt
 * Short channels keep V_SG and V_GS near 0.4 V, so the pair and the class-AB control
 * still fit in 1.08 V at ss_cold; the low-mode pMOS has 0.26 um for its output resistance.
 XMOP1 OUT GP VDD VDD sg13_lv_pmos w=10u l=0.26u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -7,8 +7,8 @@
 * top mirror, gates on the left cascode's drain
 * This low-voltage mirror needs its V_GS above its own V_DS and the cascode's. Placed
 * at the bottom in nMOS it fell to 0.07 V of V_GS at ff_hot and the follower took 25 mV
-* of offset; the pMOS threshold stays near 0.26 V there. W/L 128 for 0.13 V of V_SD,sat
-* at 40 uA, and 72 um2 keeps its pole near 100 MHz in fast mode.
+* of offset; the pMOS threshold stays near 0.25 V there. W/L 128 for 0.13 V of V_SD,sat
+* at 40 uA, and 72 um2 puts its pole near 70 MHz in fast mode by hand estimate.
 XMS1 NDM left_p VDD VDD sg13_lv_pmos w=96u l=0.75u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 XMS2 NDP left_p VDD VDD sg13_lv_pmos w=96u l=0.75u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 
@@ -27,7 +27,8 @@ XMD1 left_n VCN PDM VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.
 XMD2 GN VCN PDP VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * bottom fold sinks from VBN, 4.8 uA low and 42 uA fast at tt
-* 1.4 times the tail, so a fully steered pMOS pair never empties a branch.
+* 1.3 times the tail in low mode and 1.2 in fast mode, so a fully steered pMOS pair
+* never empties a branch; the follower's full-swing steps keep over 20 uA in fast mode.
 * W/L 40 keeps V_DS,sat near 0.13 V under GN; 200 um2 for the offset.
 XMB1 PDM VBN VSS VSS sg13_lv_nmos w=89.6u l=2.24u ng=8 as=20.38p ad=17.02p ps=115.6u pd=92.64u
 XMB2 PDP VBN VSS VSS sg13_lv_nmos w=89.6u l=2.24u ng=8 as=20.38p ad=17.02p ps=115.6u pd=92.64u
