@@ -45,11 +45,11 @@ TAIL_FAST and COMP_FAST are high (VDD) in fast mode. Until the mode sequencer ex
 
 ## Design
 
-A pMOS tail (3.3 uA low, 32 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. Both pairs have 240 um2 per device and run in weak inversion, so their gm follows the current they get.
+A pMOS tail (3.7 uA low, 36 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. The pMOS pair has 240 um2 per device and the nMOS pair 120 um2 at twice the density, so that it keeps some drain voltage at the top rail. Both run in weak inversion, so their gm follows the current they get.
 
 The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.8 uA low, 42 uA fast). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
 
-The output pair is class AB, with 10 uA of quiescent current in low mode and 131 uA in fast mode at tt. In low mode only a small part of each output transistor conducts, which keeps V_GS high enough at the hot corners for the two devices stacked above GP and below GN. Fast mode switches in the rest, at the transistors' gates, together with matching segments in the class-AB stacks.
+The output pair is class AB, with 10 uA of quiescent current in low mode and 134 uA in fast mode at tt. In low mode only a small part of each output transistor conducts, which keeps V_GS high enough at the hot corners for the two devices stacked above GP and below GN. Fast mode switches in the rest, at the transistors' gates, together with matching segments in the class-AB stacks.
 
 Mode changes never put a switch in series with a current path. The bias masters, the cascode-bias self-cascodes, the output pair and the stacks switch segments at their gates, and the Miller capacitors switch a 0.25 pF section per side at the cascode end, with the free plate held at the rail beside it. The Miller capacitance is 4.5 pF in low mode and 4.0 pF in fast mode.
 
@@ -78,37 +78,37 @@ signoff is a tool the project needs and does not come from Debian, so CI stops i
 
 ## Results at tt
 
-Figures from the CI run of commit ffd84c5 (the commit that added the review figures and the rail-end pair rows), simulated on the schematic of every block with junction areas and estimated wire loads. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot) in that run.
+Figures from the CI run of commit 6ea29e6 (the netlists as they stand), simulated on the schematic of every block with junction areas and estimated wire loads. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot) in that run. Every locked row that has a bench is met at all four corners.
 
 | Row | Specification | Low mode | Fast mode | Worst corner |
 |---|---|---|---|---|
-| gm_variation (low mode) | at most 20 % | 16.4 % | | 27.4 % at ff_hot, open |
-| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.97 mV | tt only |
-| offset_shift (fast mode, worst of 40) | at most 4 mV | | 2.07 mV | tt only |
-| dc_gain | at least 70 dB | 77.8 dB | 79.8 dB | 70.8 dB at ff_hot, low mode |
-| ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.83 MHz | 13.7 MHz | 1.30 and 9.30 MHz at ss_hot |
-| phase_margin | at least 55 deg | 76.3 deg | 65.5 deg | 62.4 deg at ff_hot, fast mode |
-| gain_margin | at least 10 dB | 15.4 dB | 13.0 dB | 11.8 dB at ss_cold, fast mode |
-| idd_low, idd_fast | 40 uA, 300 uA | 26.7 uA | 270.8 uA | tt only |
-| function_typical, function_corners | at most 5 mV | 0.81 mV | 0.52 mV | 3.08 mV at ff_hot, low mode |
-| step_overshoot | at most 25 % | 0.2 % | 3.6 % | 4.4 % at ff_hot, fast mode |
-| startup | at most 50 us | 0 us | 0 us | 0.59 us at ss_hot, low mode |
-| headroom_p, headroom_n (project rows) | at least 25 mV | 205, 357 mV | 136, 301 mV | 40.8 mV at ss_cold, fast mode |
-| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 132, 0.4 mV | 175, 30 mV | -102 mV at ff_hot, open |
+| gm_variation (low mode) | at most 20 % | 14.9 % | | 17.0 % at ss_cold |
+| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.95 mV | tt only |
+| offset_shift (fast mode, worst of 40) | at most 4 mV | | 2.75 mV | tt only |
+| dc_gain | at least 70 dB | 78.6 dB | 80.3 dB | 71.5 dB at ff_hot, low mode |
+| ugb_low, ugb_fast | 1 MHz, 8 MHz | 2.01 MHz | 12.7 MHz | 1.43 and 8.66 MHz at ss_hot |
+| phase_margin | at least 55 deg | 75.7 deg | 64.8 deg | 61.4 deg at ff_hot, fast mode |
+| gain_margin | at least 10 dB | 14.6 dB | 12.1 dB | 11.5 dB at ss_cold, fast mode |
+| idd_low, idd_fast | 40 uA, 300 uA | 27.1 uA | 276.5 uA | tt only |
+| function_typical, function_corners | at most 5 mV | 0.75 mV | 0.50 mV | 2.61 mV at ff_hot, low mode |
+| step_overshoot | at most 25 % | 0.2 % | 4.0 % | 6.1 % at ff_hot, fast mode |
+| startup | at most 50 us | 0 us | 0 us | 0.06 us at ss_hot, low mode |
+| headroom_p, headroom_n (project rows) | at least 25 mV | 202, 336 mV | 133, 277 mV | 37.5 mV at ss_cold, fast mode |
+| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 133, 22 mV | 176, 58 mV | -83.7 mV at ff_hot, low mode, open |
 
-A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%. The stretch rows are missed: gm variation 16.4 % against 8 % and offset sigma 0.97 mV against 0.8 mV. The model and sequencer rows are not measured yet.
+A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%. The stretch rows are missed: gm variation 17.0 % against 8 % and offset sigma 0.95 mV against 0.8 mV. The model and sequencer rows are not measured yet. The thinnest margins are ugb_fast at ss_hot (8%), dc_gain at ff_hot (1.5 dB) and the tail's headroom at ss_cold in fast mode (12.5 mV over the project's 25 mV).
 
-Bench times from the same run, on 8 cores (82 runs, 300 s of simulation, 50 s of wall time for the whole of `make test`):
+Bench times from the same run, on 8 cores (82 runs, 302 s of simulation, 52 s of wall time for the whole of `.ci/run`):
 
 | Bench | Runs | Summed s | Longest run s |
 |---|---|---|---|
-| gm | 8 | 172.0 | 23.9 |
-| follower | 8 | 44.4 | 6.2 |
-| offset | 40 | 32.5 | 1.2 |
-| startup | 8 | 17.4 | 2.4 |
-| loop | 8 | 13.6 | 2.1 |
-| headroom | 8 | 12.6 | 2.1 |
-| supply | 2 | 7.8 | 3.9 |
+| gm | 8 | 176.9 | 25.0 |
+| follower | 8 | 41.9 | 6.4 |
+| offset | 40 | 35.7 | 1.3 |
+| startup | 8 | 17.4 | 3.3 |
+| loop | 8 | 12.3 | 2.0 |
+| headroom | 8 | 11.4 | 1.6 |
+| supply | 2 | 6.5 | 3.5 |
 
 ## Open items
 
