@@ -2,7 +2,7 @@
 
 BAUXITE-SPAN is a rail-to-rail input and output unity-gain sense buffer for a processor's on-die analog test and telemetry bus. It carries any node from ground to its own supply into the SAR converter of the power-management block, and drives 10 pF in parallel with 100 kOhm to mid-supply. It is built in IHP SG13G2 on sg13_lv devices only, for a 1.08 to 1.32 V supply and 0 to 105 C.
 
-The input stage is a constant-gm stage. Complementary nMOS and pMOS pairs run in weak inversion, where gm follows the current, and a current switch with a one-to-one mirror hands a fixed tail current from the pMOS pair to the nMOS pair as the common mode rises. The summed gm then stays flat across the rails. A static pin selects a low-power mode for slow telemetry or a fast mode for sampling, and there is no trim.
+The input stage is a constant-gm stage. Complementary nMOS and pMOS pairs run in weak inversion, where gm follows the current, and a current switch with a one-to-one mirror hands a fixed tail current from the pMOS pair to the nMOS pair as the common mode rises. The summed gm then stays nearly flat across the rails, within 17% at every corner in the CI run below. A static pin selects a low-power mode for slow telemetry or a fast mode for sampling, and there is no trim.
 
 ## Block diagram
 
