@@ -45,6 +45,8 @@ TAIL_FAST and COMP_FAST are high (VDD) in fast mode. Until the mode sequencer ex
 
 ## Design
 
+The currents in this section are from a tt operating point of the schematic, run by hand while designing.
+
 A pMOS tail (3.7 uA low, 36 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. The pMOS pair has 240 um2 per device and the nMOS pair 120 um2 at twice the density, so that it keeps some drain voltage at the top rail. Both run in weak inversion, so their gm follows the current they get.
 
 The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.8 uA low, 42 uA fast). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
