@@ -25,7 +25,7 @@ Review of the plan
    * - R2
      - tt, low mode, follower at VDD - 0.1 V. With the Miller capacitors on the cascode sources the non-dominant poles are a complex pair near 9 MHz. Folds of 2.5 uA gave gmc 56 uS against Gm 42 uS and a gain margin of 2 to 3 dB, while phase margin still read 88 degrees.
      - high
-     - Folds of 4.8 uA and 42 uA at tt (1.3 and 1.2 times the tail) with the output-side cascodes in weak inversion. At the pMOS end, where the output branch carries least, gmc is 1.5 times Gm in low mode and 1.1 times in fast mode (tt operating point), short of the plan's 3. The gain margin is held by the loop bench instead.
+     - Folds of 4.8 uA and 42 uA at tt (1.3 and 1.2 times the tail) with the output-side cascodes in weak inversion. At the pMOS end, where the output branch carries least, gmc is 1.5 times Gm in low mode and 1.1 times in fast mode (tt operating point of the schematic, run by hand), short of the plan's 3. The gain margin is held by the loop bench instead.
      - Loop bench at VDD - 0.1 V in low mode (gain_margin), and the follower's 20 mV step near the upper rail (step_overshoot).
      - Gain margin 14.6 dB in low mode at tt, worst of 0.1 V, VDD/2 and VDD - 0.1 V; 11.5 dB worst over the corners (ss_cold, fast mode). Follower overshoot on the 20 mV steps at most 6.1% (ff_hot, fast mode).
    * - R3
@@ -45,13 +45,13 @@ Review of the plan
      - medium
      - Short output pMOS, class-AB control pMOS in a well tied to its source, and a low-mode output of 10 uA at tt from a small always-on part of each output transistor, with the rest switched in for fast mode. The bias block switches matching segments in the class-AB stacks.
      - Supply bench at ss_cold in fast mode, printing the output quiescent current, and loop bench at ff_hot in low mode, printing V_SD of the top fold source and cascode (the output window). Both printouts are later additions.
-     - Open-loop DC gain 71.5 dB at ff_hot in low mode and 71.8 dB in fast mode (was 52 dB at ff_hot before the output segments). At ss_cold the class-AB control has 0.10 V between GP and GN, 15 to 20 mV under its saturation voltage in fast mode (operating point at ss_cold, mid-supply), and the loop and follower rows still hold there. The printout of the output window itself is a later addition.
+     - Open-loop DC gain 71.5 dB at ff_hot in low mode and 71.8 dB in fast mode (was 52 dB at ff_hot before the output segments). At ss_cold the class-AB control has 0.10 V between GP and GN, 15 to 20 mV under its saturation voltage in fast mode (operating point of the schematic at ss_cold, mid-supply, run by hand), and the loop and follower rows still hold there. The printout of the output window itself is a later addition.
    * - R6
      - Follower, low mode, step from VDD/2 to VDD - 50 mV. With 2.5 uA folds against a 3 uA tail, a fully steered nMOS pair takes a whole fold, the output-side cascode and the class-AB control carry nothing, and CASP collapses.
      - medium
      - Each fold is 1.3 times the tail in low mode and 1.2 times in fast mode, short of the plan's 1.3 in fast mode; the run below shows no branch emptying.
      - Follower bench in both modes, printing the lowest current in each output-side cascode during the full-swing steps.
-     - Lowest output-side cascode current during the full-swing steps (follower bench, cascode_top_min_ua and cascode_bottom_min_ua): at tt 2.4 uA in low mode (4 uA at rest) and 24 uA in fast mode (34 uA at rest); at least 2.2 and 21.5 uA at the other three corners.
+     - Lowest output-side cascode current during the full-swing steps (follower bench, cascode_top_min_ua and cascode_bottom_min_ua): at tt 2.4 uA in low mode and 24 uA in fast mode, against 4 uA and 34 uA at rest in a tt operating point run by hand; at least 2.2 and 21.5 uA at the other three corners.
    * - R7
      - tt, low mode. Judged at mid-supply alone, the loop read 89 degrees and an unreported 7 dB gain margin, while at VDD - 0.1 V the gain margin was 2 to 3 dB. In fast mode Gm is 6 to 16% higher at mid-supply than at the ends.
      - medium
