@@ -25,27 +25,30 @@ XMP3 VBP VBP VDD VDD sg13_lv_pmos w=18.96u l=2u ng=2 as=6.446p ad=3.602p ps=39.2
 
 * fold sink gate, at the fold sinks' density
 XMK1 VBN VBP VDD VDD sg13_lv_pmos w=18.96u l=2u ng=2 as=6.446p ad=3.602p ps=39.28u pd=19.72u
-XMK2 VBN VBN VSS VSS sg13_lv_nmos w=9u l=2.24u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XMK2 VBN VBN VSS VSS sg13_lv_nmos w=9u l=4.48u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * top cascode gate, self-cascode
-* XMQ3 sits partly in triode under XMQ4 and sets the top mirror's V_SD: 0.13 V in low
-* mode. A fixed ratio gives 0.3 V at ten times the current, which leaves the top
-* cascodes in triode, so fast mode adds XMQ5 beside XMQ3 for 0.17 V.
+* XMQ3 sits partly in triode under XMQ4 and sets the top mirror's V_SD, about 0.09 V
+* in low mode. A fixed ratio gives 0.3 V at ten times the current, which leaves the top
+* cascodes in triode, so fast mode adds XMQ5 beside XMQ3. The mirror runs just under
+* saturation on purpose: every mV taken from it is drain voltage for the nMOS pair at
+* VCM = VDD, where the hot fast corners leave that pair almost none.
 XMQ1 VCP IREF VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ2 VCP segment VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
-XMQ3 cascode_p VCP VDD VDD sg13_lv_pmos w=0.7u l=1.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMQ3 cascode_p VCP VDD VDD sg13_lv_pmos w=1.6u l=1.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMQ4 VCP VCP cascode_p VDD sg13_lv_pmos w=7.86u l=1u ng=1 as=2.672p ad=2.672p ps=16.4u pd=16.4u
-XMQ5 cascode_p segment_p VDD VDD sg13_lv_pmos w=1.4u l=1.2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMQ5 cascode_p segment_p VDD VDD sg13_lv_pmos w=3.2u l=1.2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMQ6 segment_p TAIL_FAST VCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ7 segment_p TAIL_SLOW VCP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ8 segment_p TAIL_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bottom cascode gate, self-cascode fed from a VBP copy
-* the same scheme for the fold sinks' V_DS: 0.15 V low, 0.17 V fast with XMN4
+* the same scheme for the fold sinks' V_DS, about 0.14 V, which leaves the pMOS pair
+* its drain voltage at VCM = 0
 XMN1 VCN VBP VDD VDD sg13_lv_pmos w=18.96u l=2u ng=2 as=6.446p ad=3.602p ps=39.28u pd=19.72u
 XMN2 VCN VCN cascode_n VSS sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMN3 cascode_n VCN VSS VSS sg13_lv_nmos w=0.66u l=1.9u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u
-XMN4 cascode_n segment_n VSS VSS sg13_lv_nmos w=0.66u l=0.95u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u
+XMN3 cascode_n VCN VSS VSS sg13_lv_nmos w=0.9u l=1.9u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMN4 cascode_n segment_n VSS VSS sg13_lv_nmos w=0.9u l=0.95u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMN5 segment_n TAIL_FAST VCN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN6 segment_n TAIL_SLOW VCN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN7 segment_n TAIL_SLOW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

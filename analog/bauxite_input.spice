@@ -15,12 +15,15 @@ XMP2 PDM INN csp VDD sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u 
 * carries the whole tail it holds csp low enough to keep the tail saturated at VCM = VDD
 XMSW mirror VSW csp VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 
-* 1:1 mirror to the nMOS tail
-* Its output sits 0.3 to 0.9 V above the diode. With L = 1 um, drain-induced barrier
-* lowering in weak inversion made the output 1.4 times the input at VCM = VDD and the
-* gm spread 78%. L = 4 um leaves about 1.25, and the output is 4/5 of the diode.
-XMM1 mirror mirror VSS VSS sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
-XMM2 csn mirror VSS VSS sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* 1:1 self-cascode mirror to the nMOS tail
+* Each side is a long bottom device under a top device four times wider, both gates on
+* the diode node, so the output's bottom device sits at the diode side's V_DS (about 0.1 V)
+* whatever the nMOS pair's sources do. The earlier simple mirror saw 0.3 to 0.9 V more
+* at its output, and drain-induced barrier lowering in weak inversion made it 1.4:1.
+XMM1 mirror_d mirror VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+XMM2 csn_d mirror VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+XMM3 mirror mirror mirror_d VSS sg13_lv_nmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMM4 csn mirror csn_d VSS sg13_lv_nmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * nMOS pair
 * 120 um2 each, at twice the density of a 240 um2 pair: at VCM = VDD its V_GS has to
@@ -33,5 +36,11 @@ XMN2 NDM INN csn VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd
 XCW1 csp VSS cparasitic c=20f
 XCW2 csn VSS cparasitic c=20f
 XCW3 mirror VSS cparasitic c=10f
+
+* drain straps of the pair arrays, estimated before layout
+XCW4 NDP VSS cparasitic c=30f
+XCW5 NDM VSS cparasitic c=30f
+XCW6 PDP VSS cparasitic c=30f
+XCW7 PDM VSS cparasitic c=30f
 
 .ends bauxite_input

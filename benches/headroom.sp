@@ -27,16 +27,19 @@ rload out mid 100k
 bthermal thermal 0 v = 8.617e-5*(temper + 273.15)
 
 .control
-save v(vdd) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn)
+save v(vdd) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn) v(xdut.xinput.csn_d)
 tran 10n 10u
 meas tran supply find v(vdd) at=10u
 meas tran tail_drain find v(xdut.xinput.csp) at=10u
 meas tran mirror_drain find v(xdut.xinput.csn) at=10u
+meas tran mirror_middle find v(xdut.xinput.csn_d) at=10u
 meas tran thermal_voltage find v(thermal) at=10u
 
 * drain voltage left above 4 UT on each side
+* The mirror's bottom device runs at the diode side's V_DS by design, so the nMOS side
+* is judged on the top device of the self-cascode.
 let headroom_p_mv = 1000*(supply - tail_drain - 4*thermal_voltage)
-let headroom_n_mv = 1000*(mirror_drain - 4*thermal_voltage)
+let headroom_n_mv = 1000*(mirror_drain - mirror_middle - 4*thermal_voltage)
 echo "headroom_p_mv = $&headroom_p_mv"
 echo "headroom_n_mv = $&headroom_n_mv"
 .endc
