@@ -8,14 +8,18 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bauxite_span.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESULTS := build/results
+VENV := build/venv
+KLAYOUT_PYTHON := $(VENV)/bin/python
+GDS := build/gds/bauxite_input.gds
+CROSSING_CORES ?= 8
 
 BLOCKS := bauxite_bias bauxite_input bauxite_summing bauxite_output bauxite_miller bauxite_mode bauxite_span
 NETLISTS := $(BLOCKS:%=analog/%.spice)
 
-.PHONY: all main test clean
+.PHONY: all main test rules crossings layout-plot clean
 
 # Sources
-all: $(NETLISTS)
+all: $(NETLISTS) $(GDS)
 	@for netlist in $(NETLISTS); do \
 	  block=$$(basename $$netlist .spice); \
 	  grep -qiE "^\.subckt[[:space:]]+$$block([[:space:]]|$$)" $$netlist \
@@ -25,6 +29,24 @@ all: $(NETLISTS)
 
 analog/%.spice:
 	@echo "missing netlist $@"; exit 1
+
+# Python with the KLayout module and pytest, from PyPI
+$(KLAYOUT_PYTHON): requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Input core layout
+$(GDS): layout/bauxite_input.py | $(KLAYOUT_PYTHON)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/bauxite_input.py $@
+
+# LU.b and wide-line spacing measured on the drawn core in our own code
+rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS) --cell bauxite_input --check
+
+layout-plot: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS) doc/bauxite_input_layout.png
 
 # Main figures at typical, both modes
 # No --at here: the rows' own lists run both modes and judge each row in its own mode,
@@ -37,8 +59,14 @@ main: all
 	done; \
 	exit $$code
 
-# Whole sign-off on every configuration
+# Crossings of the specification's ranges, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py -j $(CROSSING_CORES)
+
+# Unit tests, then the whole sign-off on every configuration
 test: all
+	$(KLAYOUT_PYTHON) -m pytest tests -q
+	$(MAKE) --no-print-directory rules
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@failed=""; verdicts=""; \
 	for config in $(CONFIGS); do \

@@ -32,15 +32,4 @@ XMM4 csn mirror csn_d VSS sg13_lv_nmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u
 XMN1 NDP INP csn VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMN2 NDM INN csn VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* wire loads
-XCW1 csp VSS cparasitic c=20f
-XCW2 csn VSS cparasitic c=20f
-XCW3 mirror VSS cparasitic c=10f
-
-* drain straps of the pair arrays, estimated before layout
-XCW4 NDP VSS cparasitic c=30f
-XCW5 NDM VSS cparasitic c=30f
-XCW6 PDP VSS cparasitic c=30f
-XCW7 PDM VSS cparasitic c=30f
-
 .ends bauxite_input

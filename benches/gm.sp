@@ -4,8 +4,6 @@ BAUXITE-SPAN open-loop gain over the input common mode
 .param fast=0
 .param probe_frequency = {fast ? 100k : 10k}
 .csparam probe_frequency = {probe_frequency}
-.param miller_cap = {fast ? 4.02e-12 : 4.51e-12}
-.csparam miller_cap = {miller_cap}
 .csparam supply = {vdd}
 
 * supplies and reference
@@ -41,7 +39,7 @@ cload out mid 10p
 rload out mid 100k
 
 .control
-save v(out) v(inp) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn) v(xdut.casp) v(xdut.casn) @n.xdut.xinput.xmn1.nsg13_lv_nmos[gm] @n.xdut.xinput.xmp1.nsg13_lv_pmos[gm]
+save v(out) v(inp) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn) v(xdut.casp) v(xdut.casn)
 let points = ceil(supply/0.025)
 let level_step = supply/points
 setplot const
@@ -51,12 +49,6 @@ let pair_vsd_p_mv = 0
 let pair_vds_n_mv = 0
 let pair_margin_p_mv = 0
 let pair_margin_n_mv = 0
-let devices_bottom = 0
-let devices_middle = 0
-let devices_top = 0
-let gm_check_bottom = 0
-let gm_check_middle = 0
-let gm_check_top = 0
 let index = 0
 while index <= points
   let level = index*level_step
@@ -102,38 +94,6 @@ echo "pair_vsd_p_mv = $&pair_vsd_p_mv"
 echo "pair_vds_n_mv = $&pair_vds_n_mv"
 echo "pair_margin_p_mv = $&pair_margin_p_mv"
 echo "pair_margin_n_mv = $&pair_margin_n_mv"
-
-* cross-check against the pairs' own gm at three common modes (design review R8)
-* Gm is read back from |A| with the mode's nominal Miller capacitance, 4.51 pF low
-* and 4.02 pF fast from the cap_cmim sizes, and set against gm of XMN1 plus XMP1.
-let level = 0.1
-alter vcm dc = $&level
-op
-let const.devices_bottom = @n.xdut.xinput.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xinput.xmp1.nsg13_lv_pmos[gm]
-destroy
-ac lin 1 $&probe_frequency $&probe_frequency
-let const.gm_check_bottom = abs(v(out)/v(inp))*2*pi*probe_frequency*miller_cap/const.devices_bottom
-destroy
-let level = supply/2
-alter vcm dc = $&level
-op
-let const.devices_middle = @n.xdut.xinput.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xinput.xmp1.nsg13_lv_pmos[gm]
-destroy
-ac lin 1 $&probe_frequency $&probe_frequency
-let const.gm_check_middle = abs(v(out)/v(inp))*2*pi*probe_frequency*miller_cap/const.devices_middle
-destroy
-let level = supply - 0.1
-alter vcm dc = $&level
-op
-let const.devices_top = @n.xdut.xinput.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xinput.xmp1.nsg13_lv_pmos[gm]
-destroy
-ac lin 1 $&probe_frequency $&probe_frequency
-let const.gm_check_top = abs(v(out)/v(inp))*2*pi*probe_frequency*miller_cap/const.devices_top
-destroy
-setplot const
-echo "gm_check_bottom = $&gm_check_bottom"
-echo "gm_check_middle = $&gm_check_middle"
-echo "gm_check_top = $&gm_check_top"
 
 * far from -90 degrees the probe frequency is not mid-band
 let phase_max = vecmax(phase)

@@ -31,6 +31,21 @@ cload out mid 10p
 rload out mid 100k
 
 .control
+* output window at mid-supply (design review R5)
+* Drain voltage of the top fold device and cascode above GP, and of the sink and cascode below GN.
+let middle = supply/2
+alter vin dc = $&middle
+op
+let window_fold_p_mv = 1000*(v(vdd) - v(xdut.casp))
+let window_cascode_p_mv = 1000*(v(xdut.casp) - v(xdut.gp))
+let window_fold_n_mv = 1000*v(xdut.casn)
+let window_cascode_n_mv = 1000*(v(xdut.gn) - v(xdut.casn))
+echo "window_fold_p_mv = $&window_fold_p_mv"
+echo "window_cascode_p_mv = $&window_cascode_p_mv"
+echo "window_fold_n_mv = $&window_fold_n_mv"
+echo "window_cascode_n_mv = $&window_cascode_n_mv"
+destroy
+
 save v(out) v(inn) i(vprobe)
 setplot const
 let levels = vector(3)

@@ -1,0 +1,321 @@
+# Builds the BAUXITE-SPAN input core layout: python3 layout/bauxite_input.py build/gds/bauxite_input.gds
+import os
+import sys
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+
+# Devices
+# name: type, drain, gate, source, total W (um), L (um), fingers
+DEVICES = {
+    "XMTAIL": ("pmos", "csp", "VTAIL", "VDD", 400, 1, 40),
+    "XMP1": ("pmos", "PDP", "INP", "csp", 240, 1, 24),
+    "XMP2": ("pmos", "PDM", "INN", "csp", 240, 1, 24),
+    "XMSW": ("pmos", "mirror", "VSW", "csp", 96, 1, 8),
+    "XMM1": ("nmos", "mirror_d", "mirror", "VSS", 20, 4, 4),
+    "XMM2": ("nmos", "csn_d", "mirror", "VSS", 20, 4, 4),
+    "XMM3": ("nmos", "mirror", "mirror", "mirror_d", 80, 4, 8),
+    "XMM4": ("nmos", "csn", "mirror", "csn_d", 80, 4, 8),
+    "XMN1": ("nmos", "NDP", "INP", "csn", 60, 2, 6),
+    "XMN2": ("nmos", "NDM", "INN", "csn", 60, 2, 6),
+}
+
+# Rows, bottom to top
+# fingers per PCell, then one letter per PCell; a dummy is added at both ends of every row.
+# The nMOS pair uses single-finger PCells because three two-finger units per side cannot form ABBA.
+NMOS_ROWS = [
+    (2, "ABBA", {"A": "XMM1", "B": "XMM2"}),
+    (2, "ABBA", {"A": "XMM3", "B": "XMM4"}),
+    (2, "BAAB", {"A": "XMM3", "B": "XMM4"}),
+    (1, "ABBAABBAABBA", {"A": "XMN1", "B": "XMN2"}),
+]
+PMOS_ROWS = [
+    (2, "ABBAABBAABBA", {"A": "XMP1", "B": "XMP2"}),
+    (2, "BAABBAABBAAB", {"A": "XMP1", "B": "XMP2"}),
+    (2, "TTTTTSSTTTTT", {"T": "XMTAIL", "S": "XMSW"}),
+    (2, "TTTTTSSTTTTT", {"T": "XMTAIL", "S": "XMSW"}),
+]
+
+# Trunk sides
+# Gate nets run out to the left and pair drains to the right, so the Miller nodes do not run beside INP or INN.
+LEFT = ["mirror_d", "csn_d", "mirror", "VSW", "VTAIL", "INN", "INP"]
+RIGHT = ["csp", "csn", "PDP", "PDM", "NDP", "NDM"]
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+PORTS = ["VDD", "VSS", "INP", "INN", "VTAIL", "VSW", "NDP", "NDM", "PDP", "PDM"]
+
+# Layers
+ACTIV, GATPOLY, CONT, NWELL, PSD, NBULAY = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (32, 0)
+METAL1, METAL2, METAL3, VIA1, VIA2 = (8, 0), (10, 0), (30, 0), (19, 0), (29, 0)
+PIN, LABEL = 2, 25
+
+# Spacings (um)
+UNIT_GAP = 0.4
+TAP_GAP = 0.6
+STRIP_GAP = 0.5
+BLOCK_GAP = 3.0
+TRUNK_WIDTH, TRUNK_PITCH, TRUNK_OFFSET = 0.8, 1.8, 2.5
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Core:
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        self.joins = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.19)
+        self.square(METAL1, x, y, 0.29)
+        self.square(METAL2, x, y, 0.29)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.square(METAL2, x, y, 0.29)
+        self.square(METAL3, x, y, 0.29)
+
+    def place(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            sys.exit(f"PCell {name} {params} could not be created")
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        found = {(box.left, box.bottom, box.right, box.top)
+                 for box in (shape.box for shape in cell.shapes(self.layout.layer(*layer)).each() if shape.is_box())}
+        return sorted(found)
+
+    def label(self, layer, net, x, y, width, height):
+        self.box((layer[0], PIN), x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.top.shapes(self.layout.layer(layer[0], LABEL)).insert(db.Text(net, nm(x), nm(y)))
+
+
+def unit_size(fingers, width, length):
+    return {"w": f"{width * fingers:g}u", "l": f"{length:g}u", "ng": fingers}
+
+
+def row_units(pattern, letters):
+    return [None] + [letters[letter] for letter in pattern] + [None]
+
+
+def row_width(core, kind, fingers, units, finger_width, length):
+    cell = core.layout.create_cell(kind, "SG13_dev", unit_size(fingers, finger_width, length))
+    dummy = core.layout.create_cell(kind, "SG13_dev", unit_size(1, finger_width, length))
+    unit = cell.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
+    end = dummy.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
+    return (len(units) - 2) * (unit + UNIT_GAP) + 2 * (end + UNIT_GAP) - UNIT_GAP
+
+
+def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
+    """One row of PCells with its tracks, gate straps and end taps. Returns its top and its taps' outer edges."""
+    units = row_units(pattern, letters)
+    devices = [name for name in units if name]
+    finger_widths = {name: DEVICES[name][4] / DEVICES[name][6] for name in devices}
+    lengths = {DEVICES[name][5] for name in devices}
+    if len(lengths) != 1:
+        sys.exit(f"row {pattern} mixes gate lengths")
+    length = lengths.pop()
+    rail = RAILS[kind]
+    y_active = base + 1.0
+    w_low, w_high = min(finger_widths.values()), max(finger_widths.values())
+
+    # tracks over the active area, drains lowest
+    track_nets = []
+    for name in dict.fromkeys(devices):
+        _, drain, gate, source, *_ = DEVICES[name]
+        for net in (drain, source):
+            if net not in track_nets:
+                track_nets.append(net)
+    drains = [net for net in track_nets if net in ("PDP", "PDM", "NDP", "NDM")]
+    track_nets = drains + [net for net in track_nets if net not in drains]
+    pitch = w_low / len(track_nets)
+    track_width = min(0.8, pitch - 0.6)
+    tracks = {net: y_active + pitch * (index + 0.5) for index, net in enumerate(track_nets)}
+
+    # gate straps above the row
+    gate_nets = list(dict.fromkeys(DEVICES[name][2] for name in devices))
+    top_active = y_active + w_high
+    bar = (top_active + 0.40, top_active + 0.76)
+    straps = {net: top_active + 1.4 + 1.2 * index for index, net in enumerate(gate_nets)}
+    row_top = max(straps.values()) + 0.75
+
+    # PCells
+    total = row_width(core, kind, fingers, units, w_low, length)
+    x = centre - total / 2
+    x = nm(x) / 1000
+    left_edge, right_edge = x, None
+    drawn = []
+    for index, name in enumerate(units):
+        finger_width = finger_widths[name] if name else finger_widths[units[1 if index == 0 else -2]]
+        count = fingers if name else 1
+        cell = core.place(kind, unit_size(count, finger_width, length), x, y_active)
+        strips = [((box[0] + box[2]) / 2000 + x, box[3] / 1000) for box in core.shapes_of(cell, METAL1)]
+        strips = sorted(dict.fromkeys(strips))
+        gates = [(box[0] / 1000 + x, box[2] / 1000 + x) for box in core.shapes_of(cell, GATPOLY)]
+        gates = sorted(dict.fromkeys(gates))
+        width = cell.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
+        drawn.append((name, x, width, strips, gates, finger_width))
+        right_edge = x + width
+        x += width + UNIT_GAP
+
+    # one implant over the row, since the PCells' own pSD leaves pSD.b gaps
+    if kind == "pmos":
+        core.box(PSD, left_edge - 0.18, y_active - 0.3, right_edge + 0.18, top_active + 0.3)
+
+    # end taps
+    tap_left = left_edge - TAP_GAP - 1.0
+    tap_right = right_edge + TAP_GAP
+    for tap_x in (tap_left, tap_right):
+        core.place(tap_name, {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
+        core.box(METAL1, tap_x + 0.08, base - STRIP_GAP - 0.3, tap_x + 0.92, row_top + STRIP_GAP + 0.3)
+        if kind == "pmos":
+            # The ntap PCell draws nBuLay around itself; bridge it to the strips to avoid NBL.b gaps.
+            core.box(NBULAY, tap_x - 0.24, base - STRIP_GAP - 0.3, tap_x + 1.24, row_top + STRIP_GAP + 0.3)
+    tap_centres = (tap_left + 0.5, tap_right + 0.5)
+
+    # gates
+    for name, x, width, strips, gates, finger_width in drawn:
+        for gate_left, gate_right in gates:
+            core.box(GATPOLY, gate_left, y_active + finger_width, gate_right, bar[1])
+            core.box(CONT, (gate_left + gate_right) / 2 - 0.08, bar[0] + 0.10, (gate_left + gate_right) / 2 + 0.08, bar[0] + 0.26)
+        core.box(GATPOLY, gates[0][0], bar[0], gates[-1][1], bar[1])
+        centres = [(left + right) / 2 for left, right in gates]
+        core.box(METAL1, centres[0] - 0.13, bar[0], centres[-1] + 0.13, bar[1])
+        if name is None:
+            continue
+        stub = (centres[0] + centres[-1]) / 2
+        strap = straps[DEVICES[name][2]]
+        core.box(METAL1, stub - 0.145, bar[0], stub + 0.145, strap + 0.145)
+        core.via1(stub, strap)
+
+    # sources and drains
+    for name, x, width, strips, gates, finger_width in drawn:
+        if name is None:
+            continue
+        _, drain, _, source, *_ = DEVICES[name]
+        for index, (strip, _) in enumerate(strips):
+            core.via1(strip, tracks[drain if index % 2 else source])
+
+    # dummies tied to the rail through the end taps
+    for (name, x, width, strips, gates, finger_width), tap in ((drawn[0], tap_centres[0]), (drawn[-1], tap_centres[1])):
+        for strip, _ in strips:
+            core.box(METAL1, strip - 0.08, y_active - 0.75, strip + 0.08, y_active)
+        far = max(strips, key=lambda strip: abs(strip[0] - tap))[0]
+        core.box(METAL1, far, y_active - 0.75, tap, y_active - 0.45)
+        centre_gate = sum(gates[0]) / 2
+        core.box(METAL1, centre_gate, bar[0], tap, bar[1])
+
+    # tracks and straps out to the trunks
+    runs = [(net, y, track_width) for net, y in tracks.items()] + [(net, y, 0.5) for net, y in straps.items()]
+    for net, y, width in runs:
+        if net == rail:
+            core.box(METAL2, tap_centres[0], y - width / 2, tap_centres[1], y + width / 2)
+            for tap in tap_centres:
+                core.via1(tap, y)
+            continue
+        side = "left" if net in LEFT else "right"
+        core.joins.setdefault(net, []).append((side, y, width, left_edge, right_edge))
+    return row_top, tap_left, tap_right + 1.0
+
+
+def draw_block(core, kind, rows, base, centre):
+    """Rows of one device type between tap strips, and their well. Returns its top edge and extent."""
+    tap_name = {"nmos": "ptap1", "pmos": "ntap1"}[kind]
+    strips = [base]
+    y = base + 1.0 + STRIP_GAP
+    extent = [None, None]
+    for fingers, pattern, letters in rows:
+        top, left, right = draw_row(core, kind, fingers, pattern, letters, y, centre, tap_name)
+        extent = [min(left, extent[0] if extent[0] is not None else left), max(right, extent[1] or right)]
+        strips.append(top + STRIP_GAP)
+        y = top + STRIP_GAP + 1.0 + STRIP_GAP
+    for strip in strips:
+        core.place(tap_name, {"w": f"{extent[1] - extent[0]:.2f}u", "l": "1u"}, extent[0], strip)
+        core.box(METAL1, extent[0] + 0.08, strip + 0.08, extent[1] - 0.08, strip + 0.92)
+    top = strips[-1] + 1.0
+    if kind == "pmos":
+        core.box(NWELL, extent[0] - 1.0, base - 1.0, extent[1] + 1.0, top + 1.0)
+    return top, extent, strips
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: bauxite_input.py OUTPUT.gds")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    except Exception as error:
+        sys.exit(f"the SG13_dev PCell library failed to load: {error}")
+    if db.Library.library_by_name("SG13_dev") is None:
+        sys.exit("the SG13_dev PCell library is not registered")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    core = Core(layout, layout.create_cell("bauxite_input"))
+
+    # sizes must add up to the table
+    for name, (_, _, _, _, width, length, fingers) in DEVICES.items():
+        # The PCell snaps a finger off the 10 nm grid and KLayout goes on, so refuse it here.
+        if round(width / fingers * 1000) % 10 or abs(width / fingers * 1000 - round(width / fingers * 1000)) > 1e-6:
+            sys.exit(f"{name} has a finger of {width / fingers:g} um, off the 10 nm grid")
+        drawn = sum(row_fingers * pattern.count(letter)
+                    for row_fingers, pattern, letters in NMOS_ROWS + PMOS_ROWS
+                    for letter, device in letters.items() if device == name)
+        if drawn != fingers:
+            sys.exit(f"{name} has {fingers} fingers in the table and {drawn} in the rows")
+
+    # blocks
+    n_top, n_extent, n_strips = draw_block(core, "nmos", NMOS_ROWS, 0.0, 0.0)
+    p_top, p_extent, p_strips = draw_block(core, "pmos", PMOS_ROWS, n_top + BLOCK_GAP, 0.0)
+
+    # trunks
+    left_edge = min(n_extent[0], p_extent[0]) - 1.0
+    right_edge = max(n_extent[1], p_extent[1]) + 1.0
+    for side, nets in (("left", LEFT), ("right", RIGHT)):
+        for index, net in enumerate(nets):
+            joins = core.joins.get(net)
+            if not joins:
+                sys.exit(f"net {net} reaches no trunk")
+            offset = TRUNK_OFFSET + index * TRUNK_PITCH
+            x = left_edge - offset if side == "left" else right_edge + offset
+            for _, y, width, row_left, row_right in joins:
+                start = row_right if side == "left" else row_left
+                core.box(METAL2, start, y - width / 2, x + (-0.4 if side == "left" else 0.4), y + width / 2)
+                core.via2(x, y)
+            low = min(y - width / 2 for _, y, width, *_ in joins)
+            high = max(y + width / 2 for _, y, width, *_ in joins)
+            core.box(METAL3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+            # staggered so that neighbouring labels stay readable in the plot
+            pin = min(1.0, high - low)
+            centre = low + (high - low) * (0.35 + 0.3 * (index % 2))
+            centre = min(max(centre, low + pin / 2), high - pin / 2)
+            core.label(METAL3, net, x, centre, TRUNK_WIDTH, pin)
+
+    # rail labels on the outer tap strips
+    core.label(METAL1, "VSS", 0.0, n_strips[0] + 0.5, 2.0, 0.6)
+    core.label(METAL1, "VDD", 0.0, p_strips[-1] + 0.5, 2.0, 0.6)
+
+    for net in PORTS:
+        if net not in core.joins and net not in RAILS.values():
+            sys.exit(f"port {net} is not drawn")
+
+    output = sys.argv[1]
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
+    box = core.top.dbbox()
+    print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
