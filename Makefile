@@ -10,6 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESULTS := build/results
 VENV := build/venv
 KLAYOUT_PYTHON := $(VENV)/bin/python
+# The venv's python is a link to the system's, whose date says nothing of the install, so a stamp marks it done.
+VENV_DONE := $(VENV)/installed
 GDS := build/gds/bauxite_input.gds
 CROSSING_CORES ?= 8
 
@@ -31,13 +33,14 @@ analog/%.spice:
 	@echo "missing netlist $@"; exit 1
 
 # Python with the KLayout module and pytest, from PyPI
-$(KLAYOUT_PYTHON): requirements.txt
+$(VENV_DONE): requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Input core layout
-$(GDS): layout/bauxite_input.py | $(KLAYOUT_PYTHON)
+$(GDS): layout/bauxite_input.py | $(VENV_DONE)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/bauxite_input.py $@
 

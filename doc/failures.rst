@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure found in simulation while the first cut was designed, with its cause and its fix. Unless an entry says otherwise, the figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run by hand on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures.
+Each entry is a failure found in simulation, with its cause and its fix. The entries up to the nMOS pair at the top rail were found while the first cut was designed; unless they say otherwise, their figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run by hand on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures. The entries after it were found while the design was closed at the crossings of the specification's ranges; their figures come from ``signoff sim`` runs of the project's benches on the schematic, with the crossings configuration (``signoff/crossings/bauxite_span_crossings.toml``) for the crossings and 30 fF of estimated drain wiring on each of NDP, NDM, PDP and PDM, before the core was drawn.
 
 Output quiescent current three times too high
 ---------------------------------------------
@@ -55,3 +55,51 @@ Three changes were tried (schematic; gm variation from the gm bench, the rest as
 3. The same pair with the tail back at 400/1 um (36 uA in fast mode at tt) gives 8.7 MHz at ss_hot and a gain margin of at least 11.5 dB on the loop bench, and gm variation of at most 17% over the four corners. The offset sigma at tt went from 0.97 mV to 0.95 mV over the same 40 seeds (offset bench). This is the design as it stands.
 
 The gm rows are met, but the pair still has less than 4 UT of V_DS at the top rail at ss_hot and ff_hot (pair_rail_n), which stays on the pending list.
+
+Start-up bench that passed a dead output
+----------------------------------------
+
+The first start-up bench held the input at VDD/2 and the load's far end at a fixed VDD/2, so OUT sat at its input's level through the 100 kOhm load whether the buffer drove it or not. With the output stage's drain cut from OUT (the top level's xoutput wired to a dangling net) it still read 3.3 us at tt in low mode, a met row. The bench now powers up twice in one deck, with the input at 0.15 VDD and at 0.85 VDD, ramps the load's mid-supply with VDD and prints the worst; its window runs 50 us past the 90% point, so an output that never settles reads over the limit. With the same cut, at tt, it reads 51.05 us in both modes (a miss); intact it reads 0 us at tt and at most 1.055 us at the other locked corners. The cut was a copy of the top level, run once outside CI.
+
+A 4:5 tail mirror tuned by drain-induced barrier lowering
+---------------------------------------------------------
+
+The nMOS tail mirror of the first cut was 40u:32u, so that drain-induced barrier lowering at an output 0.3 to 0.9 V above its diode brought it near 1:1 at typical. The specification asks for a one-to-one mirror, and the cancellation moved with corner and common mode: gm variation (gm bench, low mode) was 17.0% at ss_cold, the worst of the four locked corners, and 30.6% at ff, 1.08 V, 105 C.
+
+A 1:1 self-cascode alone (10u/4u under 80u/4u, both gates on the diode node, so that the output's bottom device sits at the diode side's V_DS) gave 3.2% at tt and 3.8% at ss_cold, but 22.2% at ff_hot, a locked row missed, and 35.4% at ff, 1.08 V, 105 C. The old mirror's excess current at VCM = VDD had hidden the nMOS pair's loss of drain voltage at the hot fast corners; with a true 1:1 mirror that loss showed. The three attempts on the nMOS pair below, and the moves of the top mirror and the cascode bias, went with it. With the self-cascode at 20u/4u under 80u/4u and those moves the figures are 5.3% (tt), 6.7% (ss_cold), 5.1% (ss_hot), 10.9% (ff_hot), 15.9% at ff, 1.08 V, 105 C and 11.2% at fs, 1.08 V, 105 C (was 19.7%). The 1:1 mirror is kept. The figures with the extracted core are in the crossings table and the README.
+
+nMOS pair drain voltage at the hot fast crossing
+------------------------------------------------
+
+With the 1:1 mirror, gm variation at ff, 1.08 V, 105 C in low mode was 35.4% against 20%. The nMOS pair carries the whole tail at VCM = VDD, and its V_DS there is the input's level less its V_GS, its tail's V_DS and the top mirror's V_SD. Three attempts, each with the offset bench (40 seeds) and the loop bench at ss_hot beside the gm bench:
+
+1. A shorter, denser pair, 25u/2u (50 um2, the smallest area that the offset budget allows): 25.7% at the crossing, but 12.4% at tt and ugb_fast at ss_hot 7.4 MHz against 8 MHz, a locked row missed. Rejected.
+2. A longer pair, 20u/4u: ugb_fast at ss_hot 5.4 MHz and gm variation 32 to 46%. Rejected.
+3. Less V_SD on the top mirror, which the pair's drains see: widening XMQ3 in the bias block (the lower device of the self-cascode that sets the top cascodes' gate, and with it the top mirror's V_SD) from 0.7 to 1.1 um gave 20.0%, and to 1.6 um, with its fast-mode segment XMQ5 from 1.4 to 3.2 um, 16.9%. Kept; the top mirror now has about 0.09 V of V_SD.
+
+The pair keeps its 60/2 um devices. Its V_DS at VCM = VDD is still under 4 UT at ss_hot, ff_hot and the crossing (pair_rail_n and pair_rail_n_ff_low, on the pending list), but gm variation meets its row at all three.
+
+pMOS pair drain voltage at the hot fast crossing
+------------------------------------------------
+
+At VCM = 0 the pMOS pair's drains sit on the fold sinks, whose V_DS is set by the cascode bias. At ff, 1.08 V, 105 C the pair had 16.5 mV less than 4 UT of V_SD. Widening the bias device XMN3 from 0.66 to 0.9 um lowered the sinks' V_DS to about 0.14 V and took the shortfall to 2.5 mV; it is kept. At 1.2 um the pair had more than 4 UT, but the DC gain at ff_hot fell to 69.8 dB against 70, a locked row missed, so it was rejected. After the other moves the pair reads 7.3 mV short at the crossing (pair_rail_p_ff_low, on the pending list); gm variation meets its row there.
+
+DC gain at the hot fast crossing
+--------------------------------
+
+At ff, 1.08 V, 105 C the open-loop DC gain was 69.2 dB in low mode and 70.1 dB in fast mode (loop bench), against 70. Four attempts:
+
+1. A narrower output nMOS (1u/0.25u) with its class-AB stack retuned: the low-mode DC gain collapsed to 71.4 dB at tt, because the stack's control device XMABN was nearly off. Rejected.
+2. 3 to 4 uA more output current in low mode: no gain. Rejected.
+3. Longer cascodes (3 and 4 um): 0.5 dB more, but the fast-mode gain margin fell to 8.8 dB and 6.4 dB. Rejected.
+4. The summing stage's fold sinks XMB1 and XMB2 and their bias copy XMK2 in the bias block from L = 2.24 to 4.48 um, for output resistance on the first stage's output: 2.4 dB more. Kept: 71.0 dB in low mode and 70.8 dB in fast mode at the crossing, which are now project rows (dc_gain_ff_low).
+
+More fold current for the follower's record
+-------------------------------------------
+
+The longer sinks lowered the smallest current in the fast-mode output-side cascodes during the follower's full steps from 21.5 to 20.9 uA (ss_cold), and the fold ratio at tt in fast mode from 1.18 to 1.15 times the tail. Sinks widened to give 92 uA restored 22.3 uA but cost 0.9 dB of DC gain at ff, 1.08 V, 105 C in fast mode (69.9 dB, a miss), so they were taken back. No branch empties during the steps, and overshoot stays under 8.3%.
+
+Miller capacitance after the repairs
+------------------------------------
+
+After the repairs the fast-mode Miller capacitance was tried at 3.8 and 4.2 pF beside 4.0 pF. At 4.2 pF the gain margin fell to 10.5 dB at sf, 1.08 V, 0 C; at 3.8 pF the phase margin fell to 54.4 degrees at ff, 1.32 V, 0 C, against 55. It stays at 4.0 pF.
