@@ -56,13 +56,12 @@ def simple_table(header, rows):
     return [border, line(header), border, *map(line, rows), border, ""]
 
 
-def document(corners, specs, shown, table, values, values_path):
+def document(corners, specs, shown, table, values, values_path, cells):
     names = [corner["name"] for corner in corners]
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--", "analog", "benches", "signoff", "layout"):
         commit += " + local changes"
     day = datetime.datetime.fromtimestamp(values_path.stat().st_mtime).date().isoformat()
-    typical = [spec["name"] for spec in shown if "corners" in spec]
     left_out = [spec for spec in specs if "samples" in spec]
     benches = sorted({spec["figure"].split(".")[0] for spec in left_out})
 
@@ -74,12 +73,22 @@ def document(corners, specs, shown, table, values, values_path):
     if left_out:
         text += [f"The {listed(benches)} bench is left out, because its rows "
                  f"({listed(spec['name'] for spec in left_out)}) are mismatch rows at the typical corner.", ""]
-    if typical:
-        text += [f"The rows {listed(typical)} are specified at the typical corner only, "
+    groups = {}
+    for spec in shown:
+        if "corners" in spec:
+            groups.setdefault(tuple(spec["corners"]), []).append(spec["name"])
+    for held, rows in groups.items():
+        text += [f"The rows {listed(rows)} are held at {listed(held)} only, "
                  "so a figure at a crossing is shown for information.", ""]
     text += simple_table(["Crossing", "Process", "VDD (V)", "Temp (C)", "Res", "Cap"],
                          [[corner["name"], corner["process"], corner["vdd"], corner["temp"],
                            corner.get("res", "typ"), corner.get("cap", "typ")] for corner in corners])
+
+    # signoff labels a figure 'schematic' unless every cell is extracted, so the run folder's netlists say which are
+    extracted, schematic = cells
+    text += [f"Netlists of every figure below: {listed(extracted) or 'no block'} extracted by signoff from its drawn layout "
+             f"(capacitance only), {listed(schematic) or 'no block'} from the schematic. "
+             "signoff's status words say 'on the schematic' for any run in which a block is still schematic.", ""]
 
     for spec in shown:
         line, found = table[spec.get("about", spec["name"])], values[spec["name"]]
@@ -88,7 +97,7 @@ def document(corners, specs, shown, table, values, values_path):
         unit = f" {line['Unit']}" if line["Unit"] else ""
         text += [spec["name"], "-" * len(spec["name"]), "",
                  f"{line['Row']}. Limit {line['Limit']}{unit}, worst {line['Worst']}{unit} "
-                 f"at {line['Where']}, {line['Status']}. Netlist: {netlists}.", ""]
+                 f"at {line['Where']}, {line['Status']}. signoff's netlist label: {netlists}.", ""]
         headings = [MODES.get(point, point) + (f" ({line['Unit']})" if unit else "") for point in points]
         text += simple_table(["Crossing", *headings],
                              [[name, *(found[name, point]["value"] if (name, point) in found else "" for point in points)]
@@ -159,7 +168,18 @@ def main():
     if problems:
         fail("missing values:\n  " + "\n  ".join(problems))
 
-    (ROOT / arguments.doc).write_text(document(corners, specs, shown, table, values, values_path))
+    # The netlists that the run simulated: NAME.spice is an extraction, NAME.schematic.spice a schematic
+    netlist_folder = folder / "netlists"
+    files = sorted(netlist_folder.glob("*.spice")) if netlist_folder.is_dir() else []
+    if not files:
+        fail(f"{netlist_folder} holds no netlist")
+    schematic = [path.name.removesuffix(".schematic.spice") for path in files if path.name.endswith(".schematic.spice")]
+    extracted = [path.name.removesuffix(".spice") for path in files if not path.name.endswith(".schematic.spice")]
+    for name in extracted:
+        if "extracted" not in (netlist_folder / f"{name}.spice").read_text().splitlines()[0]:
+            fail(f"{name}.spice in {netlist_folder} does not say that it was extracted")
+
+    (ROOT / arguments.doc).write_text(document(corners, specs, shown, table, values, values_path, (extracted, schematic)))
     print(f"wrote {arguments.doc}")
 
 
