@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure found in simulation, with its cause and its fix. The entries up to the nMOS pair at the top rail were found while the first cut was designed; unless they say otherwise, their figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run by hand on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures. The entries after it were found while the design was closed at the crossings of the specification's ranges; their figures come from ``signoff sim`` runs of the project's benches on the schematic, with the crossings configuration (``signoff/crossings/bauxite_span_crossings.toml``) for the crossings and 30 fF of estimated drain wiring on each of NDP, NDM, PDP and PDM, before the core was drawn.
+Each entry is a failure found in simulation, with its cause and its fix. The entries up to the nMOS pair at the top rail were found while the first cut was designed; unless they say otherwise, their figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures. The entries after it were found while the design was closed at the crossings of the specification's ranges; their figures come from ``signoff sim`` runs of the project's benches on the schematic, with the crossings configuration (``signoff/crossings/bauxite_span_crossings.toml``) for the crossings and 30 fF of estimated drain wiring on each of NDP, NDM, PDP and PDM, before the core was drawn.
 
 Output quiescent current three times too high
 ---------------------------------------------
@@ -52,7 +52,7 @@ Three changes were tried (schematic; gm variation from the gm bench, the rest as
 
 1. A 3/4 tail mirror instead of 4/5 left ff_hot at 28.0% and moved ss_cold from 18.7% to 23.5%, so it was taken back.
 2. A 60/2 um nMOS pair (twice the density, half the area) raised its V_DS at VCM = VDD to 47 mV at ff_hot and brought the gm variation to 14.9% there, but its lower gm in fast mode left ugb_fast at 8.0 MHz at ss_hot in the loop-gain deck used during design.
-3. The same pair with the tail back at 400/1 um (36 uA in fast mode at tt) gives 8.7 MHz at ss_hot and a gain margin of at least 11.5 dB on the loop bench, and gm variation of at most 17% over the four corners. The offset sigma at tt went from 0.97 mV to 0.95 mV over the same 40 seeds (offset bench). This is the design as it stands.
+3. The same pair with the tail back at 400/1 um (36 uA in fast mode at tt) gives 8.7 MHz at ss_hot and a gain margin of at least 11.5 dB on the loop bench, and gm variation of at most 17% over the four corners. The offset sigma at tt went from 0.97 mV to 0.95 mV over the same 40 seeds (offset bench). This was the design of the first cut.
 
 The gm rows are met, but the pair still has less than 4 UT of V_DS at the top rail at ss_hot and ff_hot (pair_rail_n), which stays on the pending list.
 

@@ -2,7 +2,7 @@
 
 BAUXITE-SPAN is a rail-to-rail input and output unity-gain sense buffer for a processor's on-die analog test and telemetry bus. It carries any node from ground to its own supply into the SAR converter of the power-management block, and drives 10 pF in parallel with 100 kOhm to mid-supply. It is built in IHP SG13G2 on sg13_lv devices only, for a 1.08 to 1.32 V supply and 0 to 105 C.
 
-The input stage is a constant-gm stage. Complementary nMOS and pMOS pairs run in weak inversion, where gm follows the current, and a current switch with a one-to-one mirror hands a fixed tail current from the pMOS pair to the nMOS pair as the common mode rises. The summed gm then stays nearly flat across the rails, within 17% at every corner in the CI run below. A static pin selects a low-power mode for slow telemetry or a fast mode for sampling, and there is no trim.
+The input stage is a constant-gm stage. Complementary nMOS and pMOS pairs run in weak inversion, where gm follows the current, and a current switch with a one-to-one mirror hands a fixed tail current from the pMOS pair to the nMOS pair as the common mode rises. The summed gm then stays nearly flat across the rails, within 10.8% at the four locked corners and 15.9% over the crossings of the ranges in the runs below. A static pin selects a low-power mode for slow telemetry or a fast mode for sampling, and there is no trim.
 
 ## Block diagram
 
@@ -45,11 +45,13 @@ TAIL_FAST and COMP_FAST are high (VDD) in fast mode. Until the mode sequencer ex
 
 ## Design
 
-The currents in this section are from a tt operating point of the schematic, run by hand while designing.
+The currents in this section are from a tt operating point of the schematic, in scratch decks while the first cut was designed, unless they say otherwise.
 
-A pMOS tail (3.7 uA low, 36 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. The pMOS pair has 240 um2 per device and the nMOS pair 120 um2 at twice the density, so that it keeps some drain voltage at the top rail. Both run in weak inversion, so their gm follows the current they get.
+A pMOS tail (3.7 uA low, 36 uA fast at tt) feeds the pMOS pair and a current switch whose gate sits at 0.45 VDD from a rhigh divider. As the common mode rises the switch takes the tail and a 1:1 mirror hands it to the nMOS pair's sources. The mirror is a self-cascode, equal on both sides: a 20u/4u device under an 80u/4u device, both gates on the diode node, so the output's bottom device sits at the diode side's V_DS whatever the nMOS pair's sources do. The pMOS pair has 240 um2 per device and the nMOS pair 120 um2 at twice the density, so that it keeps some drain voltage at the top rail. Both run in weak inversion, so their gm follows the current they get.
 
-The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.8 uA low, 42 uA fast). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
+The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.8 uA low, 42 uA fast in the first cut; the longer sinks below give 1.15 times the 36 uA tail in fast mode). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. The top mirror runs with about 0.09 V of V_SD, so that the nMOS pair keeps what drain voltage it can at VCM = VDD, and the sinks are 4.48 um long for output resistance on the first stage's output, which holds the DC gain at ff, 1.08 V, 105 C. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
+
+The input core (both pairs, the tail, the current switch and the 1:1 mirror) is drawn in KLayout by `layout/bauxite_input.py` from the kit's device PCells: each pair, the switch and the mirror as a common-centroid row with dummies at both ends, substrate ties within LU.b reach of every N+ area, the pMOS devices in an n-well tied to VDD. Gate nets leave the rows to the left and pair drains to the right, so the Miller nodes do not run beside INP and INN. Every row is judged with the extracted core (capacitance only) in place of its schematic.
 
 The output pair is class AB, with 10 uA of quiescent current in low mode and 134 uA in fast mode at tt. In low mode only a small part of each output transistor conducts, which keeps V_GS high enough at the hot corners for the two devices stacked above GP and below GN. Fast mode switches in the rest, at the transistors' gates, together with matching segments in the class-AB stacks.
 
@@ -63,10 +65,18 @@ Two commands do everything on a fresh machine:
 
 ```
 make main    # follower and loop benches at tt, both modes, with their figures
-make test    # signoff run, whole, on every configuration in signoff/
+make test    # unit tests, the rule script on the drawn core, then signoff run, whole, on every configuration in signoff/
 ```
 
-`bash .ci/run` is what CI runs. It installs the Debian packages it needs (make, python3, coreutils), checks that the tools below are present, then runs `make` and `make test`. `make test` fails on a last line of SIGNOFF FAIL or SIGNOFF ERROR, prints `signoff/pending`, and keeps each configuration's log, `report.json`, spec table and bench times in `build/results/NAME/`.
+`bash .ci/run` is what CI runs. It installs the Debian packages it needs (make, python3, python3-venv, coreutils, patch, git), checks that the tools below are present, then runs `make` and `make test`. `make` builds a virtual environment in `build/venv` with the packages of `requirements.txt` from PyPI (KLayout's Python module and pytest) and draws the input core into `build/gds/bauxite_input.gds`. `make test` fails on a last line of SIGNOFF FAIL or SIGNOFF ERROR, prints `signoff/pending`, and keeps each configuration's log, `report.json`, spec table and bench times in `build/results/NAME/`.
+
+Three more targets, outside CI:
+
+```
+make rules         # LU.b tie distance and wide-line spacing on the drawn core (also part of make test)
+make layout-plot   # redraws doc/bauxite_input_layout.png from the GDS
+make crossings     # each block's bench once at every crossing of the ranges; writes doc/crossings.rst
+```
 
 ## Tools
 
@@ -75,42 +85,53 @@ make test    # signoff run, whole, on every configuration in signoff/
 | signoff | machine image, on PATH | judges every row of the specification |
 | ngspice 45 | `/usr/local/bin` | one thread a run |
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) | sg13_lv devices, the kit's resistors and cap_cmim |
+| KLayout Python module 0.30.12, pytest 8.3.4 | PyPI, into `build/venv` | layout script, rule script and their unit tests |
 
 signoff is a tool the project needs and does not come from Debian, so CI stops if it is missing. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI passes, but no release is cut while a row stands there.
 
-## Results at tt
+## Results
 
-Figures from the CI run of commit 6ea29e6 (the netlists as they stand), simulated on the schematic of every block with junction areas and estimated wire loads. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot) in that run. Every locked row that has a bench is met at all four corners.
+Figures from the CI run of commit 0a4db32 in a fresh clone with an empty HOME. In that run the input core (both pairs, the tail, the current switch and its 1:1 mirror) is simulated from its extracted layout, capacitance only, and every other block from its schematic with junction areas; signoff's own table calls every such figure "on the schematic", since not every block is drawn. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row that has a bench is met at all four corners.
 
 | Row | Specification | Low mode | Fast mode | Worst corner |
 |---|---|---|---|---|
-| gm_variation (low mode) | at most 20 % | 14.9 % | | 17.0 % at ss_cold |
-| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.95 mV | tt only |
-| offset_shift (fast mode, worst of 40) | at most 4 mV | | 2.75 mV | tt only |
-| dc_gain | at least 70 dB | 78.6 dB | 80.3 dB | 71.5 dB at ff_hot, low mode |
-| ugb_low, ugb_fast | 1 MHz, 8 MHz | 2.01 MHz | 12.7 MHz | 1.43 and 8.66 MHz at ss_hot |
-| phase_margin | at least 55 deg | 75.7 deg | 64.8 deg | 61.4 deg at ff_hot, fast mode |
-| gain_margin | at least 10 dB | 14.6 dB | 12.1 dB | 11.5 dB at ss_cold, fast mode |
-| idd_low, idd_fast | 40 uA, 300 uA | 27.1 uA | 276.5 uA | tt only |
-| function_typical, function_corners | at most 5 mV | 0.75 mV | 0.50 mV | 2.61 mV at ff_hot, low mode |
-| step_overshoot | at most 25 % | 0.2 % | 4.0 % | 6.1 % at ff_hot, fast mode |
-| startup | at most 50 us | 0 us | 0 us | 0.06 us at ss_hot, low mode |
-| headroom_p, headroom_n (project rows) | at least 25 mV | 202, 336 mV | 133, 277 mV | 37.5 mV at ss_cold, fast mode |
-| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 133, 22 mV | 176, 58 mV | -83.7 mV at ff_hot, low mode, open |
+| gm_variation (low mode) | at most 20 % | 5.3 % | | 10.8 % at ff_hot |
+| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.750 mV | tt only |
+| offset_shift (fast mode, worst of 40) | at most 4 mV | | 1.81 mV | tt only |
+| dc_gain | at least 70 dB | 80.1 dB | 79.9 dB | 72.1 dB at ff_hot, fast mode |
+| ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.99 MHz | 13.1 MHz | 1.40 and 9.13 MHz at ss_hot |
+| phase_margin | at least 55 deg | 75.3 deg | 62.6 deg | 60.4 deg at ff_hot, fast mode |
+| gain_margin | at least 10 dB | 14.1 dB | 11.8 dB | 11.5 dB at ss_cold, fast mode |
+| idd_low, idd_fast | 40 uA, 300 uA | 27.2 uA | 280.6 uA | tt only |
+| function_typical, function_corners | at most 5 mV | 0.69 mV | 0.45 mV | 2.16 mV at ff_hot, low mode |
+| step_overshoot | at most 25 % | 0.1 % | 5.3 % | 6.3 % at ff_hot, fast mode |
+| startup | at most 50 us | 0 us | 0 us | 1.055 us at ss_hot and ff_hot, low mode |
+| headroom_p, headroom_n (project rows) | at least 25 mV | 202, 263 mV | 133, 165 mV | 37.5 and 80.8 mV at ss_cold, fast mode |
+| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 146, 54 mV | 195, 112 mV | 22.0 mV at ff_hot; nMOS -57.6 mV at ff_hot, low mode, open |
+| gm_variation_ff_low, dc_gain_ff_low (project rows, ff, 1.08 V, 105 C) | 20 %, 70 dB | 15.9 %, 71.1 dB | 70.8 dB | ff_hot at 1.08 V only |
+| pair_rail_p_ff_low, pair_rail_n_ff_low (project rows) | at least 0 mV | -7.3, -73.8 mV | 50.5, -10.2 mV | ff_hot at 1.08 V only, open |
 
-A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%. The stretch rows are missed: gm variation 17.0 % against 8 % and offset sigma 0.95 mV against 0.8 mV. The model and sequencer rows are not measured yet. The thinnest margins are ugb_fast at ss_hot (8%), dc_gain at ff_hot (1.5 dB) and the tail's headroom at ss_cold in fast mode (12.5 mV over the project's 25 mV).
+A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.8 % against 8 %) and the one for offset sigma is met (0.750 mV against 0.8 mV). The model and sequencer rows are not measured yet. The thinnest margins are the tail's headroom at ss_cold in fast mode (12.5 mV over the project's 25 mV), dc_gain at ff_hot (2.1 dB) and ugb_fast at ss_hot (14 %).
 
-Bench times from the same run, on 8 cores (82 runs, 302 s of simulation, 52 s of wall time for the whole of `.ci/run`):
+Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit d4f9c2a with the same netlists, every locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.8 dB, ugb at least 1.61 and 10.3 MHz, phase margin at least 57.9 deg, gain margin at least 11.2 dB. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (on the pending list). The crossings table has every figure.
 
-| Bench | Runs | Summed s | Longest run s |
-|---|---|---|---|
-| gm | 8 | 176.9 | 25.0 |
-| follower | 8 | 41.9 | 6.4 |
-| offset | 40 | 35.7 | 1.3 |
-| startup | 8 | 17.4 | 3.3 |
-| loop | 8 | 12.3 | 2.0 |
-| headroom | 8 | 11.4 | 1.6 |
-| supply | 2 | 6.5 | 3.5 |
+The drawn input core measures 78.40 x 132.23 um, 10,367 um2 (build of `layout/bauxite_input.py` in the same CI run). DRC in the kit's deck has no error, LVS matches and the extraction is the netlist above (signoff run of `signoff/bauxite_input.toml`). The rule script reads an LU.b distance of 7.68 um (at most 20 um) and no wide-line space under its limit, worst margin 0.46 um.
+
+![Input core layout](doc/bauxite_input_layout.png)
+
+Bench times from the same run, on 8 cores (86 runs for the buffer and 12 for the drawn core, 2220 s of simulation, 375 s of wall time for the whole of `.ci/run`); the gm bench is slow with the extracted core, 25 s a run on the schematic:
+
+| Configuration | Bench | Runs | Summed s | Longest run s |
+|---|---|---|---|---|
+| bauxite_span | gm | 10 | 1253.2 | 169.7 |
+| bauxite_span | follower | 8 | 239.8 | 35.8 |
+| bauxite_span | startup | 8 | 205.1 | 57.1 |
+| bauxite_span | offset | 40 | 174.8 | 5.3 |
+| bauxite_span | loop | 10 | 139.9 | 18.5 |
+| bauxite_span | headroom | 8 | 67.8 | 10.0 |
+| bauxite_span | supply | 2 | 36.5 | 20.9 |
+| bauxite_input | headroom | 8 | 93.6 | 16.9 |
+| bauxite_input | rules | 4 | 9.0 | 3.2 |
 
 ## Open items
 
@@ -122,9 +143,12 @@ Every part and row that is not done yet has a line in `signoff/pending` with its
 |---|---|
 | `analog/` | block subcircuits and the top |
 | `benches/` | ngspice testbenches |
-| `signoff/` | signoff configurations, the copy of the locked limits, the pending list |
-| `doc/` | design review and failure notes |
-| `tools/` | `bench_times.py`, which prints each bench's time from a run |
+| `layout/` | `bauxite_input.py`, which draws the input core in KLayout; `rules.py`, which measures LU.b and wide-line spacing on it; `plot_layout.py`, which draws the PNG |
+| `signoff/` | signoff configurations (the buffer and the drawn input core), the copy of the locked limits, the pending list; `crossings/` holds the crossings configuration |
+| `tests/` | pytest tests of the rule script; `faults/` holds the planted faults |
+| `doc/` | design review, failure notes, the crossings table, the layout plot |
+| `tools/` | `bench_times.py`, which prints each bench's time from a run; `crossings.py`, which runs the crossings and writes their table |
+| `requirements.txt` | the Python packages of `build/venv` |
 | `.ci/run` | the CI script |
 
-The layout script, the Verilog-A model, the sequencer RTL and bench, the flow script and `tests/` get their own folders when they land.
+The Verilog-A model, the sequencer RTL and bench and the flow script get their own folders when they land.
