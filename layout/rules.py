@@ -186,11 +186,12 @@ def number(value):
 
 
 def figures(layout, cell):
+    """(name, value) pairs: counts as int, lengths in um as float"""
     lines = []
     areas, distance = lu_b(layout, cell)
     lines.append(("lu_b_nplus_areas", areas))
-    lines.append(("lu_b_max_distance_um", number(distance)))
-    lines.append(("lu_b_limit_um", number(LU_B_LIMIT)))
+    lines.append(("lu_b_max_distance_um", distance))
+    lines.append(("lu_b_limit_um", LU_B_LIMIT))
 
     # Gaps under both limits of a layer count once per rule, as the deck reports them
     violations = 0
@@ -198,16 +199,16 @@ def figures(layout, cell):
     for name, (pairs, space, limit, margin, count) in wide_spaces(layout, cell).items():
         lines.append((f"{name}_wide_space_pairs", pairs))
         if pairs:
-            lines.append((f"{name}_wide_space_um", number(space)))
-            lines.append((f"{name}_wide_space_limit_um", number(limit)))
-            lines.append((f"{name}_wide_space_margin_um", number(margin)))
+            lines.append((f"{name}_wide_space_um", space))
+            lines.append((f"{name}_wide_space_limit_um", limit))
+            lines.append((f"{name}_wide_space_margin_um", margin))
             worst = margin if worst is None else min(worst, margin)
         violations += count
     lines.append(("wide_space_violations", violations))
     if worst is None:
         lines.append(("wide_space_pairs", 0))
     else:
-        lines.append(("wide_space_worst_margin_um", number(worst)))
+        lines.append(("wide_space_worst_margin_um", worst))
     return lines
 
 
@@ -224,14 +225,14 @@ def main(argv=None):
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
     for name, value in lines:
-        print(f"{name} = {value}")
+        print(f"{name} = {number(value) if isinstance(value, float) else value}")
     if not arguments.check:
         return 0
 
     values = dict(lines)
     broken = []
-    if float(values["lu_b_max_distance_um"]) > LU_B_LIMIT:
-        broken.append(f"tie distance (LU.b) violated: {values['lu_b_max_distance_um']} um")
+    if values["lu_b_max_distance_um"] > LU_B_LIMIT:
+        broken.append(f"tie distance (LU.b) violated: {number(values['lu_b_max_distance_um'])} um")
     if values["wide_space_violations"]:
         broken.append(f"wide-line spacing violated: {values['wide_space_violations']} spaces under their limit")
     for message in broken:

@@ -40,6 +40,14 @@ def git(*arguments):
     return done.stdout.strip()
 
 
+def source_commit():
+    # The commit whose circuits a run simulates, marked when they differ from it
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--", "analog", "benches", "signoff", "layout"):
+        commit += " + local changes"
+    return commit
+
+
 def read_table(path):
     # signoff's Markdown table, as {about: {column: text}}
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
@@ -56,11 +64,8 @@ def simple_table(header, rows):
     return [border, line(header), border, *map(line, rows), border, ""]
 
 
-def document(corners, specs, shown, table, values, values_path, cells):
+def document(corners, specs, shown, table, values, values_path, cells, commit):
     names = [corner["name"] for corner in corners]
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--", "analog", "benches", "signoff", "layout"):
-        commit += " + local changes"
     day = datetime.datetime.fromtimestamp(values_path.stat().st_mtime).date().isoformat()
     left_out = [spec for spec in specs if "samples" in spec]
     benches = sorted({spec["figure"].split(".")[0] for spec in left_out})
@@ -123,7 +128,9 @@ def main():
 
     # Simulation
     folder = ROOT / (arguments.source or arguments.out)
+    stamp = folder / "commit.txt"
     if not arguments.source:
+        commit = source_commit()
         command = ["signoff", "sim", arguments.config, *arguments.benches, "--corner", ",".join(names),
                    "--samples", "0", "-j", str(arguments.cores), "--out", arguments.out]
         print(" ".join(command), flush=True)
@@ -136,6 +143,12 @@ def main():
             fail(f"cannot run signoff: {error}")
         if code not in (0, 1):
             fail(f"signoff sim exited with {code}")
+        # Written after the run, which may empty its folder, so that --from names the same commit later
+        stamp.write_text(commit + "\n")
+    elif not stamp.is_file():
+        fail(f"{stamp} is missing, so the commit that the run simulated is unknown")
+    else:
+        commit = stamp.read_text().strip()
 
     # signoff's own table and values
     table_path, values_path = folder / "spec" / "table.md", folder / "spec" / "values.csv"
@@ -179,7 +192,7 @@ def main():
         if "extracted" not in (netlist_folder / f"{name}.spice").read_text().splitlines()[0]:
             fail(f"{name}.spice in {netlist_folder} does not say that it was extracted")
 
-    (ROOT / arguments.doc).write_text(document(corners, specs, shown, table, values, values_path, (extracted, schematic)))
+    (ROOT / arguments.doc).write_text(document(corners, specs, shown, table, values, values_path, (extracted, schematic), commit))
     print(f"wrote {arguments.doc}")
 
 
