@@ -12,7 +12,9 @@ VENV := build/venv
 KLAYOUT_PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the system's, whose date says nothing of the install, so a stamp marks it done.
 VENV_DONE := $(VENV)/installed
-GDS := build/gds/bauxite_input.gds
+# Every block with a layout script is drawn; bauxite_input.py is the pattern.
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/bauxite_*.py))
+GDS := $(DRAWN:%=build/gds/%.gds)
 CROSSING_CORES ?= 8
 
 BLOCKS := bauxite_bias bauxite_input bauxite_summing bauxite_output bauxite_miller bauxite_mode bauxite_span
@@ -39,17 +41,22 @@ $(VENV_DONE): requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Input core layout
-$(GDS): layout/bauxite_input.py | $(VENV_DONE)
+# Block layouts
+build/gds/%.gds: layout/%.py layout/drawing.py | $(VENV_DONE)
 	@mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/bauxite_input.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# LU.b and wide-line spacing measured on the drawn core in our own code
+# LU.b and wide-line spacing measured on every drawn block in our own code
 rules: $(GDS)
-	$(KLAYOUT_PYTHON) layout/rules.py $(GDS) --cell bauxite_input --check
+	@for block in $(DRAWN); do \
+	  echo "== rules $$block"; \
+	  $(KLAYOUT_PYTHON) layout/rules.py build/gds/$$block.gds --cell $$block --check; \
+	done
 
 layout-plot: $(GDS)
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS) doc/bauxite_input_layout.png
+	@for block in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png; \
+	done
 
 # Main figures at typical, both modes
 # No --at here: the rows' own lists run both modes and judge each row in its own mode,

@@ -2,10 +2,9 @@
 import os
 import sys
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
+from drawing import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NBULAY, NWELL, PSD, Canvas, check_fingers, load_kit, nm  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, total W (um), L (um), fingers
@@ -45,60 +44,12 @@ RIGHT = ["csp", "csn", "PDP", "PDM", "NDP", "NDM"]
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 PORTS = ["VDD", "VSS", "INP", "INN", "VTAIL", "VSW", "NDP", "NDM", "PDP", "PDM"]
 
-# Layers
-ACTIV, GATPOLY, CONT, NWELL, PSD, NBULAY = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (32, 0)
-METAL1, METAL2, METAL3, VIA1, VIA2 = (8, 0), (10, 0), (30, 0), (19, 0), (29, 0)
-PIN, LABEL = 2, 25
-
 # Spacings (um)
 UNIT_GAP = 0.4
 TAP_GAP = 0.6
 STRIP_GAP = 0.5
 BLOCK_GAP = 3.0
 TRUNK_WIDTH, TRUNK_PITCH, TRUNK_OFFSET = 0.8, 1.8, 2.5
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-class Core:
-    def __init__(self, layout, top):
-        self.layout, self.top = layout, top
-        self.joins = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layout.layer(*layer)).insert(
-            db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.19)
-        self.square(METAL1, x, y, 0.29)
-        self.square(METAL2, x, y, 0.29)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.19)
-        self.square(METAL2, x, y, 0.29)
-        self.square(METAL3, x, y, 0.29)
-
-    def place(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-        if cell is None:
-            sys.exit(f"PCell {name} {params} could not be created")
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
-        return cell
-
-    def shapes_of(self, cell, layer):
-        found = {(box.left, box.bottom, box.right, box.top)
-                 for box in (shape.box for shape in cell.shapes(self.layout.layer(*layer)).each() if shape.is_box())}
-        return sorted(found)
-
-    def label(self, layer, net, x, y, width, height):
-        self.box((layer[0], PIN), x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        self.top.shapes(self.layout.layer(layer[0], LABEL)).insert(db.Text(net, nm(x), nm(y)))
 
 
 def unit_size(fingers, width, length):
@@ -110,10 +61,10 @@ def row_units(pattern, letters):
 
 
 def row_width(core, kind, fingers, units, finger_width, length):
-    cell = core.layout.create_cell(kind, "SG13_dev", unit_size(fingers, finger_width, length))
-    dummy = core.layout.create_cell(kind, "SG13_dev", unit_size(1, finger_width, length))
-    unit = cell.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
-    end = dummy.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
+    cell = core.pcell(kind, unit_size(fingers, finger_width, length))
+    dummy = core.pcell(kind, unit_size(1, finger_width, length))
+    unit = core.width_of(cell)
+    end = core.width_of(dummy)
     return (len(units) - 2) * (unit + UNIT_GAP) + 2 * (end + UNIT_GAP) - UNIT_GAP
 
 
@@ -164,7 +115,7 @@ def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
         strips = sorted(dict.fromkeys(strips))
         gates = [(box[0] / 1000 + x, box[2] / 1000 + x) for box in core.shapes_of(cell, GATPOLY)]
         gates = sorted(dict.fromkeys(gates))
-        width = cell.bbox_per_layer(core.layout.layer(*ACTIV)).width() / 1000
+        width = core.width_of(cell)
         drawn.append((name, x, width, strips, gates, finger_width))
         right_edge = x + width
         x += width + UNIT_GAP
@@ -252,23 +203,12 @@ def draw_block(core, kind, rows, base, centre):
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: bauxite_input.py OUTPUT.gds")
-    try:
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    except Exception as error:
-        sys.exit(f"the SG13_dev PCell library failed to load: {error}")
-    if db.Library.library_by_name("SG13_dev") is None:
-        sys.exit("the SG13_dev PCell library is not registered")
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    core = Core(layout, layout.create_cell("bauxite_input"))
+    load_kit()
+    core = Canvas("bauxite_input")
 
     # sizes must add up to the table
-    for name, (_, _, _, _, width, length, fingers) in DEVICES.items():
-        # The PCell snaps a finger off the 10 nm grid and KLayout goes on, so refuse it here.
-        if round(width / fingers * 1000) % 10 or abs(width / fingers * 1000 - round(width / fingers * 1000)) > 1e-6:
-            sys.exit(f"{name} has a finger of {width / fingers:g} um, off the 10 nm grid")
+    check_fingers(DEVICES)
+    for name, (*_, fingers) in DEVICES.items():
         drawn = sum(row_fingers * pattern.count(letter)
                     for row_fingers, pattern, letters in NMOS_ROWS + PMOS_ROWS
                     for letter, device in letters.items() if device == name)
@@ -310,12 +250,7 @@ def main():
         if net not in core.joins and net not in RAILS.values():
             sys.exit(f"port {net} is not drawn")
 
-    output = sys.argv[1]
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    layout.write(output)
-    box = core.top.dbbox()
-    print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-
+    core.write(sys.argv[1])
 
 if __name__ == "__main__":
     main()
