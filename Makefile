@@ -142,4 +142,4 @@ settling-record: all
 	@for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) mode_change --corner $$corner --at record=1 --out build/signoff/record_$$corner; \
 	done
-	$(PYTHON) tools/settling_record.py --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) tools/settling_record.py

@@ -16,6 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, "tools")
 import bauxite_measure  # noqa: E402
+from provenance import DirtyTree, clean_commit  # noqa: E402
 
 ROOT = Path.cwd()
 CONFIG = "signoff/bauxite_span.toml"
@@ -38,10 +39,10 @@ class RecordError(Exception):
 
 
 def commit():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if described.returncode != 0:
-        raise RecordError("git describe failed")
-    return described.stdout.strip()
+    try:
+        return clean_commit()
+    except DirtyTree as error:
+        raise RecordError(str(error)) from None
 
 
 def signoff_model(project, corner):

@@ -12,6 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from provenance import DirtyTree, clean_commit
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ["gm", "loop", "follower", "supply", "startup", "headroom"]
 MODES = {"fast=0": "Low mode", "fast=1": "Fast mode"}
@@ -33,19 +35,11 @@ def load(path):
     return data.get("corner", []), specs
 
 
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        fail(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
 def source_commit():
-    # The commit whose circuits a run simulates, marked when they differ from it
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--", "analog", "benches", "signoff", "layout"):
-        commit += " + local changes"
-    return commit
+    try:
+        return clean_commit(short=True)
+    except DirtyTree as error:
+        fail(str(error))
 
 
 def read_table(path):

@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from provenance import DirtyTree, clean_commit
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bauxite_span.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -154,10 +156,10 @@ def main():
     if unknown:
         fail(f"no record for {', '.join(unknown)}; the benches are {', '.join(BENCHES)}")
 
-    # Records name the commit they simulated, so they are made from committed sources only.
-    if git("status", "--porcelain"):
-        fail("the working tree has changes; commit them first, so that the records name what was simulated")
-    commit = git("rev-parse", "HEAD")
+    try:
+        commit = clean_commit()
+    except DirtyTree as error:
+        fail(str(error))
     describe = git("describe", "--always", "--dirty")
 
     jobs = [(bench, corner, mode) for bench in arguments.benches for corner in CORNERS for mode in MODES]
