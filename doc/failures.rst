@@ -135,3 +135,40 @@ Mode change deck too slow to finish
 -----------------------------------
 
 The first mode change deck ran 58 us (a 250-clock reset count and 500-clock lead and settle counts) and had not finished after 8 minutes at tt (``signoff sim`` with ``record=1``). Every edge of the 20 ns clock is a breakpoint, and ngspice cuts the step after a breakpoint to a tenth of the gap to the next one, so the three followers took about 22 time points a clock cycle. A 2 us cut of the same deck, run by hand in ngspice outside signoff, took 45 s, and 10 s with the clock source held at 0 V. A triangular clock (no flat top) took 11 s, but the input bridge then missed every clock edge, so it was not used. The deck now cuts the reset count to 50 clocks, the record runs use 100-clock counts (12.4 us, about 5 minutes a corner), and the row's run with the sequencer's own counts stops 1.7 us after the last rise of READY (9 us, about 3.3 minutes).
+
+Low-mode offset set by the top mirror
+-------------------------------------
+
+Over the 40 seeds at tt the low-mode offset sigma is 1.6 times the fast-mode one (1.076 against 0.691 mV on the schematic, 1.255 mV in low mode with the core extracted). We found the contributor by running the offset bench on scratch copies of the netlists in which the kit's mismatch was switched off (``mm_ok=0``) on every transistor outside one group, with ``signoff sim ... offset --schematic --samples 40`` at tt. In low mode the top mirror XMS1/XMS2 alone gives 0.810 mV, the fold sinks XMB1/XMB2 alone 0.543 mV and the whole input core 0.286 mV, against 0.030 mV for the cascodes with the floating source, 0.026 mV for the bias block and 0.006 mV for the output stage. In fast mode the top mirror gives 0.533 mV. In low mode the pairs and the mirror are all in weak inversion, so the mirror's threshold mismatch reaches the input nearly in the ratio of the fold current to the pair current, while in fast mode the mirror's moderate inversion lowers its gm per current.
+
+Two attempts enlarged the mirror at the same W/L of 128 (schematic, offset at tt over 40 seeds in low mode and the loop bench in fast mode at ss_hot, ss_cold and ff_hot, against the unchanged netlist in the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top mirror
+     - Offset sigma, low mode
+     - ugb_fast, ss_hot
+     - Gain margin, ss_hot
+     - Gain margin, ss_cold
+     - Phase margin, ff_hot
+   * - 96u/0.75u (72 um2), kept
+     - 1.076 mV
+     - 8.80 MHz
+     - 14.3 dB
+     - 12.2 dB
+     - 62.0 deg
+   * - 117.12u/0.915u (107 um2)
+     - 0.967 mV
+     - 8.69 MHz
+     - 12.0 dB
+     - 12.1 dB
+     - 60.0 deg
+   * - 135.68u/1.06u (144 um2)
+     - 0.903 mV
+     - 8.57 MHz
+     - 10.6 dB
+     - 10.2 dB
+     - 58.3 deg
+
+The larger gate capacitance on the mirror's diode node lowers the mirror's pole, which costs bandwidth, gain margin and phase margin, so both were rejected and the mirror stays at 72 um2. The low-mode offset meets its row (offset_sigma_low, 1.5 mV) and is given in the datasheet beside the fast-mode figure.
