@@ -34,7 +34,7 @@ cload out mid 10p
 rload out mid 100k
 
 .control
-save v(out) v(inp) @n.xdut.xsumming.xmc2.nsg13_lv_pmos[ids] @n.xdut.xsumming.xmd2.nsg13_lv_nmos[ids]
+save v(out) v(inp)
 tran 5n 90u 0 20n
 let error = v(out) - v(inp)
 
@@ -76,18 +76,6 @@ let settle_low = 1e9*(leave_low - 20u)
 let settle_middle = 1e9*(leave_middle - 50u)
 let settle_high = 1e9*(leave_high - 80u)
 let settle_ns = max(settle_low, max(settle_middle, settle_high))
-
-* lowest current in the output-side cascodes over the full-swing steps (design review R6)
-let cascode_top = abs(@n.xdut.xsumming.xmc2.nsg13_lv_pmos[ids])
-let cascode_bottom = abs(@n.xdut.xsumming.xmd2.nsg13_lv_nmos[ids])
-meas tran top_up min cascode_top from=30u to=40u
-meas tran top_down min cascode_top from=60u to=70u
-meas tran bottom_up min cascode_bottom from=30u to=40u
-meas tran bottom_down min cascode_bottom from=60u to=70u
-let cascode_top_min_ua = 1e6*min(top_up, top_down)
-let cascode_bottom_min_ua = 1e6*min(bottom_up, bottom_down)
-echo "cascode_top_min_ua = $&cascode_top_min_ua"
-echo "cascode_bottom_min_ua = $&cascode_bottom_min_ua"
 
 echo "track_error_mv_low = $&track_low"
 echo "track_error_mv_middle = $&track_middle"

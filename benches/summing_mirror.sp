@@ -27,25 +27,25 @@ ipdm vdd pdm {pair_current}
 vgp gp 0 {vdd - gate_drop}
 vgn gn 0 {gate_n}
 
-* bias servos, open above 1 uHz
+* bias servos, open above 1 uHz and held inside the rails so that the solver cannot run away
 * VBN sets the fold current in the sinks, VCP and VCN the mirror's and the sinks' drain voltage.
-bbn bn_drive 0 v = 0.25 + 1e6*(2*fold_current - i(vsense))
+bbn bn_drive 0 v = max(0, min(vdd, 0.25 + 1e6*(2*fold_current - i(vsense))))
 rbn bn_drive vbn 1meg
 cbn vbn 0 1
-bcp cp_drive 0 v = vdd - mirror_drop - 0.4 - 100*(v(ndm) - (vdd - mirror_drop))
+bcp cp_drive 0 v = max(0, min(vdd, vdd - mirror_drop - 0.4 - 100*(v(ndm) - (vdd - mirror_drop))))
 rcp cp_drive vcp 1meg
 ccp vcp 0 1
-bcn cn_drive 0 v = sink_drop + 0.25 + 100*(sink_drop - v(pdm))
+bcn cn_drive 0 v = max(0, min(vdd, sink_drop + 0.25 + 100*(sink_drop - v(pdm))))
 rcn cn_drive vcn 1meg
 ccn vcn 0 1
 
 * floating source gates as the bias block's class-AB stacks make them
 * Two diode drops of the cascode's own type plus a fixed step, which follows the follower's
 * VABP and VABN within 15 mV at tt, ss_cold and ff_hot.
-babp abp_drive 0 v = vdd - 2*(v(ndm) - v(vcp)) - vabp_extra
+babp abp_drive 0 v = max(0, min(vdd, vdd - 2*(v(ndm) - v(vcp)) - vabp_extra))
 rabp abp_drive vabp 1meg
 cabp vabp 0 1
-babn abn_drive 0 v = 2*(v(vcn) - v(pdm)) + vabn_extra
+babn abn_drive 0 v = max(0, min(vdd, 2*(v(vcn) - v(pdm)) + vabn_extra))
 rabn abn_drive vabn 1meg
 cabn vabn 0 1
 
@@ -63,6 +63,11 @@ let lag = -180*cph(i(vgp))/pi
 meas ac pole when lag=45 cross=1
 let mirror_pole_mhz = 1e-6*pole
 let mirror_gain = abs(i(vgp))[0]
+
+* an operating point with the mirror off reads zero, not a pole
+if mirror_gain < 0.5
+  let mirror_pole_mhz = 0
+end
 echo "mirror_gain = $&mirror_gain"
 echo "mirror_pole_mhz = $&mirror_pole_mhz"
 .endc

@@ -24,17 +24,21 @@ DEVICES = {
 # Rows, bottom to top
 # A row holds one or more groups side by side: fingers per PCell, then one letter per PCell.
 # Every group gets a dummy at both ends. Groups of one type and body share the tap between them.
+# Each cascode has a row of its own (no interdigitation, so GP never runs beside left_p), the
+# left branch's next to the floating source and the output side's flush with the right trunks.
 NMOS_ROWS = [
     [(2, "ABBA", {"A": "XMB1", "B": "XMB2"})],
     [(2, "BAAB", {"A": "XMB1", "B": "XMB2"})],
-    [(8, "A", {"A": "XMD1"}), (8, "A", {"A": "XMD2"})],
-    [(8, "A", {"A": "XMD1"}), (8, "A", {"A": "XMD2"})],
+    [(16, "A", {"A": "XMD2"})],
+    [(16, "A", {"A": "XMD1"})],
 ]
 FLOATING_ROW = [(6, "A", {"A": "XMFP"}), (2, "A", {"A": "XMFN"})]
 PMOS_ROWS = [
-    [(16, "A", {"A": "XMC1"}), (16, "A", {"A": "XMC2"})],
+    [(16, "A", {"A": "XMC1"})],
+    [(16, "A", {"A": "XMC2"})],
     [(2, "ABBAABBAABBAABBA", {"A": "XMS1", "B": "XMS2"})],
 ]
+LEFT_ROWS, RIGHT_ROWS = {"XMD1", "XMC1"}, {"XMD2", "XMC2"}
 
 # Tracks over the active area, lowest first
 # Left-branch nets, then the rail, then the output side, so the rail lies between NDM and NDP
@@ -92,13 +96,23 @@ def group_width(core, group):
     return len(pattern) * (unit + UNIT_GAP) + 2 * (dummy + UNIT_GAP) - UNIT_GAP
 
 
-def row_layout(core, row, x_left=None):
-    """Left active edge of each group; the row is centred on x = 0 unless a left tap edge is given."""
-    widths = [group_width(core, group) for group in row]
+def row_gaps(row):
     gaps = []
     for before, after in zip(row, row[1:]):
         shared = group_kind(before) == group_kind(after) and group_body(before) == group_body(after)
         gaps.append(2 * TAP_GAP + 1.0 if shared else 2 * (TAP_GAP + 1.0) + WELL_GAP)
+    return gaps
+
+
+def row_span(core, row):
+    """Active width of a row from its first group's left edge to its last group's right edge"""
+    return sum(group_width(core, group) for group in row) + sum(row_gaps(row))
+
+
+def row_layout(core, row, x_left=None):
+    """Left active edge of each group; the row is centred on x = 0 unless a left tap edge is given."""
+    widths = [group_width(core, group) for group in row]
+    gaps = row_gaps(row)
     total = sum(widths) + sum(gaps)
     x = -total / 2 if x_left is None else x_left + 1.0 + TAP_GAP
     edges = []
@@ -227,8 +241,17 @@ def draw_block(core, kind, rows, base):
     strips = [base]
     y = base + 1.0 + STRIP_GAP
     left, right = [], []
+    widest = max(row_span(core, row) for row in rows) / 2 + TAP_GAP + 1.0
     for row in rows:
-        top, taps = draw_row(core, row, y)
+        # a lone cascode sits flush with its own side's trunks
+        x_left = None
+        if len(row) == 1 and len(set(row[0][1])) == 1:
+            device = row[0][2][row[0][1][0]]
+            if device in RIGHT_ROWS:
+                x_left = widest - row_span(core, row) - 2 * (TAP_GAP + 1.0)
+            elif device in LEFT_ROWS:
+                x_left = -widest
+        top, taps = draw_row(core, row, y, x_left)
         left.append(min(tap[2] for tap in taps))
         right.append(max(tap[3] for tap in taps))
         strips.append(top + STRIP_GAP)
