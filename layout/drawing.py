@@ -92,3 +92,37 @@ class Canvas:
         self.layout.write(output)
         box = self.top.dbbox()
         print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+def via_array(canvas, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
+    """Vias on a regular grid inside a box, for wide current paths (the metals are drawn by the caller)"""
+    pitch = size + space
+    columns = max(1, int((abs(x1 - x0) - 2 * margin - size) / pitch + 1e-9) + 1)
+    rows = max(1, int((abs(y1 - y0) - 2 * margin - size) / pitch + 1e-9) + 1)
+    x_start = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    y_start = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            canvas.square(layer, x_start + column * pitch, y_start + row * pitch, size)
+    return columns * rows
+
+
+def mos(canvas, kind, width, length, fingers, x, y):
+    """A MOS PCell with its active from (x, y), its gates joined by a contacted poly bar above the active.
+    Returns the source and drain strip centres, the active top and the bar's bottom and top."""
+    cell = canvas.place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, x, y)
+    strips = sorted({(box[0] + box[2]) / 2000 + x for box in canvas.shapes_of(cell, METAL1)})
+    gates = sorted({(box[0] / 1000 + x, box[2] / 1000 + x) for box in canvas.shapes_of(cell, GATPOLY)})
+    top = y + width / fingers
+    bar = (top + 0.40, top + 0.76)
+    centres = [(left + right) / 2 for left, right in gates]
+    for left, right in gates:
+        canvas.box(GATPOLY, left, top, right, bar[1])
+    # a single short gate is narrower than the contact's poly enclosure, so the bar gets a pad
+    canvas.box(GATPOLY, min(gates[0][0], centres[0] - 0.15), bar[0], max(gates[-1][1], centres[-1] + 0.15), bar[1])
+    for centre in centres:
+        canvas.box(CONT, centre - 0.08, bar[0] + 0.10, centre + 0.08, bar[0] + 0.26)
+    canvas.box(METAL1, centres[0] - 0.13, bar[0], centres[-1] + 0.13, bar[1])
+    box = cell.bbox_per_layer(canvas.layout.layer(*ACTIV))
+    return {"strips": strips, "gates": centres, "top": top, "bar": bar,
+            "left": x + box.left / 1000, "right": x + box.right / 1000}
