@@ -3,8 +3,12 @@
 
 * fixed halves, 2.0 pF each (fast mode total 4.0 pF)
 * top plate on the cascode source, the node that is sensitive to plate parasitics
-XCP1 CASP OUT cap_cmim w=36.51u l=36.51u
-XCN1 CASN OUT cap_cmim w=36.51u l=36.51u
+* Each half is two 1.0 pF units, the size of the spare units drawn beside them with
+* both plates on OUT.
+XCP1A CASP OUT cap_cmim w=25.82u l=25.82u
+XCP1B CASP OUT cap_cmim w=25.82u l=25.82u
+XCN1A CASN OUT cap_cmim w=25.82u l=25.82u
+XCN1B CASN OUT cap_cmim w=25.82u l=25.82u
 
 * low-mode sections, 0.25 pF each (low mode total 4.5 pF)
 XCP2 switch_p OUT cap_cmim w=12.91u l=12.91u
