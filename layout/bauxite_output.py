@@ -29,10 +29,11 @@ DEVICES = {
 # The largest output current in a --schematic run is 0.83 mA (sinking, full-scale step at
 # ff_hot in fast mode; 0.30 mA sourcing). At 105 C the SG13G2 Process Specification
 # (section 2.15, maximum current densities) allows 1 mA/um on Metal1, 2 mA/um on Metal2 and
-# Metal3 and 0.4 mA a via, so OUT's tracks and trunk are 1.2 um (2.4 mA), each drain
-# strip gets three vias (1.2 mA) and the rails are 1.34 um of Metal1 (1.34 mA).
+# Metal3, 0.36 mA in a Metal1 line under 0.36 um and 0.4 mA a via. OUT's tracks and trunk are
+# 1.2 um (2.4 mA), each drain strip carries at most 0.28 mA on three vias, and the rails and
+# their end bars are 1.84 um of Metal1 (1.84 mA), so a 1 mA load step (1.6 mA peak) fits too.
 OUT_WIDTH = 1.2
-RAIL_HEIGHT = 1.5
+RAIL_HEIGHT = 2.0
 
 # Rows, top to bottom
 # tracks: net, centre above the active's bottom edge and width; straps: gate nets above the row.
@@ -68,7 +69,7 @@ TRUNK_WIDTH, TRUNK_PITCH, TRUNK_OFFSET = 0.8, 1.8, 1.5
 WELL_CLEARANCE = 4.0
 AB_ACTIVE_GAP = 1.2
 AB_GAP = 2.5
-RAIL_MARGIN = 2.0
+RAIL_MARGIN = 3.0
 
 
 def via1_column(core, x, y, width):
@@ -176,8 +177,8 @@ def main():
         core.box(METAL1, left_edge + 0.08, strip + 0.08, right_edge - 0.08, strip + RAIL_HEIGHT - 0.08)
         rails[tap].append(strip)
     for tap, levels in rails.items():
-        for x in (left_edge + 0.08, right_edge - 0.92):
-            core.box(METAL1, x, min(levels), x + 0.84, max(levels) + RAIL_HEIGHT - 0.08)
+        for x in (left_edge + 0.08, right_edge - RAIL_HEIGHT + 0.08):
+            core.box(METAL1, x, min(levels), x + RAIL_HEIGHT - 0.16, max(levels) + RAIL_HEIGHT - 0.08)
     n_low, n_high = min(rails["ntap1"]), max(rails["ntap1"]) + RAIL_HEIGHT
     core.box(NWELL, left_edge - 0.5, n_low - 0.5, right_edge + 0.5, n_high + 0.5)
 
