@@ -92,3 +92,194 @@ class Canvas:
         self.layout.write(output)
         box = self.top.dbbox()
         print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+# Rows of single-unit PCells, for blocks with many small devices
+# Source and drain tracks run on Metal2 under the row, so that 1 um fingers need no track over their active area.
+TRACK_WIDTH, TRACK_PITCH, TRACK_DROP = 0.3, 0.6, 0.75
+STRAP_WIDTH, STRAP_PITCH = 0.5, 1.0
+ROW_UNIT_GAP, ROW_TAP_GAP, ROW_STRIP_GAP = 0.4, 0.6, 0.5
+TAP_NAMES = {"nmos": "ptap1", "pmos": "ntap1"}
+
+
+class UnitRows:
+    """Rows drawn from a device table {name: (type, drain, gate, source, total W, L, fingers)}.
+
+    A row is a list of (device, fingers per PCell) with a one-finger dummy added at both ends. Every net
+    of a row but its rail leaves on a track or strap that the trunks pick up at the side of the block.
+    """
+
+    def __init__(self, canvas, devices):
+        self.canvas = canvas
+        self.devices = devices
+        self.joins = {}
+        self.drawn = {}
+
+    def nets_of(self, units):
+        tracks, straps = [], []
+        for name, _ in units:
+            _, drain, gate, source, *_ = self.devices[name]
+            for net in (drain, source):
+                if net not in tracks:
+                    tracks.append(net)
+            if gate not in straps:
+                straps.append(gate)
+        return tracks, straps
+
+    def unit_width(self, kind, finger_width, length, fingers):
+        cell = self.canvas.pcell(kind, {"w": f"{finger_width * fingers:g}u", "l": f"{length:g}u", "ng": fingers})
+        return self.canvas.width_of(cell)
+
+    def row_width(self, kind, units):
+        ends = [units[0][0], units[-1][0]]
+        widths = [self.unit_width(kind, self.finger(name), self.devices[name][5], fingers) for name, fingers in units]
+        widths += [self.unit_width(kind, self.finger(name), self.devices[name][5], 1) for name in ends]
+        return sum(widths) + (len(widths) - 1) * ROW_UNIT_GAP
+
+    def finger(self, name):
+        device = self.devices[name]
+        return device[4] / device[6]
+
+    def draw_row(self, kind, units, base, centre, rail, tracks=None, straps=None):
+        """One row with its tracks, straps and end taps. Returns its top and its taps' outer edges."""
+        core = self.canvas
+        own_tracks, own_straps = self.nets_of(units)
+        tracks = list(tracks or own_tracks)
+        straps = list(straps or own_straps)
+        for net in (rail,):
+            if net not in tracks:
+                tracks.append(net)
+            if net not in straps:
+                straps.append(net)
+        missing = [net for net in own_tracks if net not in tracks] + [net for net in own_straps if net not in straps]
+        if missing:
+            sys.exit(f"row {[name for name, _ in units]} has no track for {missing}")
+
+        track_y = {net: base + len(tracks) * TRACK_PITCH - TRACK_PITCH / 2 - index * TRACK_PITCH
+                   for index, net in enumerate(tracks)}
+        y_active = base + len(tracks) * TRACK_PITCH + TRACK_DROP - TRACK_PITCH / 2
+        top_active = y_active + max(self.finger(name) for name, _ in units)
+        bar = (top_active + 0.40, top_active + 0.76)
+        strap_y = {net: bar[1] + 0.9 + STRAP_PITCH * index for index, net in enumerate(straps)}
+        row_top = max(strap_y.values()) + 0.75
+
+        # PCells, a one-finger dummy at both ends
+        placed = [(None, units[0][0], 1)] + [(name, name, fingers) for name, fingers in units] + [(None, units[-1][0], 1)]
+        x = nm(centre - self.row_width(kind, units) / 2) / 1000
+        left_edge = x
+        drawn = []
+        for name, model, fingers in placed:
+            finger_width, length = self.finger(model), self.devices[model][5]
+            cell = core.place(kind, {"w": f"{finger_width * fingers:g}u", "l": f"{length:g}u", "ng": fingers}, x, y_active)
+            strips = sorted({(box[0] + box[2]) / 2000 + x for box in core.shapes_of(cell, METAL1)})
+            gates = sorted({(box[0] / 1000 + x, box[2] / 1000 + x) for box in core.shapes_of(cell, GATPOLY)})
+            if name is None:
+                nets = (rail, rail, rail)
+            else:
+                _, drain, gate, source, *_ = self.devices[name]
+                nets = (drain, gate, source)
+            drawn.append((name, nets, strips, gates, finger_width))
+            self.drawn.setdefault(name, 0)
+            self.drawn[name] += fingers
+            right_edge = x + core.width_of(cell)
+            x = right_edge + ROW_UNIT_GAP
+
+        if kind == "pmos":
+            core.box(PSD, left_edge - 0.18, y_active - 0.3, right_edge + 0.18, top_active + 0.3)
+
+        # end taps of the rail
+        tap_name = TAP_NAMES[kind]
+        tap_left = left_edge - ROW_TAP_GAP - 1.0
+        tap_right = right_edge + ROW_TAP_GAP
+        for tap_x in (tap_left, tap_right):
+            core.place(tap_name, {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
+            core.box(METAL1, tap_x + 0.08, base - ROW_STRIP_GAP - 0.3, tap_x + 0.92, row_top + ROW_STRIP_GAP + 0.3)
+            if kind == "pmos":
+                core.box(NBULAY, tap_x - 0.24, base - ROW_STRIP_GAP - 0.3, tap_x + 1.24, row_top + ROW_STRIP_GAP + 0.3)
+        tap_centres = (tap_left + 0.5, tap_right + 0.5)
+
+        # gates, one bar and one stub for every PCell
+        for name, (drain, gate, source), strips, gates, finger_width in drawn:
+            short = gates[-1][1] - gates[0][0] < 0.36
+            for gate_left, gate_right in gates:
+                middle = (gate_left + gate_right) / 2
+                core.box(GATPOLY, gate_left, y_active + finger_width, gate_right, bar[1])
+                core.box(CONT, middle - 0.08, bar[0] + 0.10, middle + 0.08, bar[0] + 0.26)
+            centres = [(left + right) / 2 for left, right in gates]
+            if short:
+                core.box(GATPOLY, centres[0] - 0.18, bar[0], centres[-1] + 0.18, bar[1])
+            else:
+                core.box(GATPOLY, gates[0][0], bar[0], gates[-1][1], bar[1])
+            core.box(METAL1, centres[0] - 0.13, bar[0], centres[-1] + 0.13, bar[1])
+            stub = (centres[0] + centres[-1]) / 2
+            core.box(METAL1, stub - 0.145, bar[0], stub + 0.145, strap_y[gate] + 0.145)
+            core.via1(stub, strap_y[gate])
+
+        # sources and drains, sources on the even strips
+        for name, (drain, gate, source), strips, gates, finger_width in drawn:
+            for index, strip in enumerate(strips):
+                y = track_y[drain if index % 2 else source]
+                core.box(METAL1, strip - 0.08, y, strip + 0.08, y_active + 0.1)
+                core.via1(strip, y)
+
+        # the rail to the taps, every other net out to the trunks
+        runs = [(net, y, TRACK_WIDTH) for net, y in track_y.items()] + [(net, y, STRAP_WIDTH) for net, y in strap_y.items()]
+        for net, y, width in runs:
+            if net == rail:
+                core.box(METAL2, tap_centres[0], y - width / 2, tap_centres[1], y + width / 2)
+                for tap in tap_centres:
+                    core.via1(tap, y)
+            self.joins.setdefault(net, []).append((y, width, left_edge, right_edge))
+        return row_top, tap_left, tap_right + 1.0
+
+    def draw_block(self, kind, rows, base, centre, rail, well=True):
+        """Rows of one device type between tap strips of their rail, and their well. Returns top, extent and strips."""
+        core = self.canvas
+        tap_name = TAP_NAMES[kind]
+        strips = [base]
+        y = base + 1.0 + ROW_STRIP_GAP
+        extent = [None, None]
+        for row in rows:
+            units, tracks, straps = row if isinstance(row, tuple) else (row, None, None)
+            top, left, right = self.draw_row(kind, units, y, centre, rail, tracks, straps)
+            extent = [min(left, extent[0] if extent[0] is not None else left), max(right, extent[1] or right)]
+            strips.append(top + ROW_STRIP_GAP)
+            y = top + ROW_STRIP_GAP + 1.0 + ROW_STRIP_GAP
+        for strip in strips:
+            core.place(tap_name, {"w": f"{extent[1] - extent[0]:.2f}u", "l": "1u"}, extent[0], strip)
+            core.box(METAL1, extent[0] + 0.08, strip + 0.08, extent[1] - 0.08, strip + 0.92)
+        top = strips[-1] + 1.0
+        if kind == "pmos" and well:
+            core.box(NWELL, extent[0] - 1.0, base - 1.0, extent[1] + 1.0, top + 1.0)
+        return top, extent, strips
+
+    def check_fingers(self):
+        for name, device in self.devices.items():
+            if self.drawn.get(name, 0) != device[6]:
+                sys.exit(f"{name} has {device[6]} fingers in the table and {self.drawn.get(name, 0)} in the rows")
+
+    def draw_trunks(self, left_nets, right_nets, left_edge, right_edge, ports, names=None, pitch=1.8, offset=2.5):
+        """Metal3 trunks at both sides; a net's rows reach its trunk on Metal2. Ports get a pin on their trunk."""
+        core = self.canvas
+        names = names or {}
+        for side, nets in (("left", left_nets), ("right", right_nets)):
+            for index, net in enumerate(nets):
+                joins = self.joins.get(net)
+                if not joins:
+                    sys.exit(f"net {net} reaches no trunk")
+                x = left_edge - offset - index * pitch if side == "left" else right_edge + offset + index * pitch
+                for y, width, row_left, row_right in joins:
+                    start = row_right if side == "left" else row_left
+                    core.box(METAL2, start, y - width / 2, x + (-0.4 if side == "left" else 0.4), y + width / 2)
+                    core.via2(x, y)
+                low = min(y - width / 2 for y, width, *_ in joins)
+                high = max(y + width / 2 for y, width, *_ in joins)
+                core.box(METAL3, x - 0.4, low, x + 0.4, high)
+                label = names.get(net, net)
+                if label in ports:
+                    pin = min(1.0, high - low)
+                    centre = low + (high - low) * (0.35 + 0.3 * (index % 2))
+                    centre = min(max(centre, low + pin / 2), high - pin / 2)
+                    core.label(METAL3, label, x, centre, 0.8, pin)
+        missing = [net for net in self.joins if net not in left_nets + right_nets]
+        return missing
