@@ -172,3 +172,13 @@ Two attempts enlarged the mirror at the same W/L of 128 (schematic, offset at tt
      - 58.3 deg
 
 The larger gate capacitance on the mirror's diode node lowers the mirror's pole, which costs bandwidth, gain margin and phase margin, so both were rejected and the mirror stays at 72 um2. The low-mode offset meets its row (offset_sigma_low, 1.5 mV) and is given in the datasheet beside the fast-mode figure.
+
+Mirror pole bench that read a dead mirror
+-----------------------------------------
+
+The summing stage's own bench (``benches/summing_mirror.sp``) holds the stage at the buffer's operating point with DC servos on its bias gates. Its first version left the servos unbounded, and on the extracted stage at ss_cold the solver drove VBN to -12.8 kV. The mirror was off (a current gain of 0.056 from NDM to GP) and the row read a false 122.7 MHz. Every servo is now clamped to the rails, and the bench prints zero when the mirror's current gain is under 0.5, so a dead mirror misses the row.
+
+Metal1 notches between stacked via pads
+---------------------------------------
+
+The output stage's first layout put a separate Metal1 pad on each via of a 0.16 um drain strip. The pads left 0.13 um notches between them, and the kit's deck reported 64 M1.b errors. One pad now covers each column of vias.

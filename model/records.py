@@ -267,7 +267,7 @@ def record_model(output):
 
 
 def copy_project(patch, destination):
-    """A copy of the committed sources with the patch applied, and the built core and venv beside them."""
+    """A copy of the committed sources with the patch applied, its blocks drawn, and the venv beside it."""
     if destination.exists():
         shutil.rmtree(destination)
     files = subprocess.run(["git", "ls-files", "-z"], capture_output=True, text=True, check=True).stdout
@@ -281,6 +281,11 @@ def copy_project(patch, destination):
     applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=destination, capture_output=True, text=True)
     if applied.returncode != 0:
         raise RecordError(f"{patch} does not apply:\n{applied.stdout}{applied.stderr}")
+
+    # A patched layout script is newer than its copied GDS, so make redraws that block alone.
+    built = subprocess.run(["make", "all"], cwd=destination, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise RecordError(f"the patched copy does not build:\n{built.stdout}{built.stderr}")
 
 
 def record_fault(patch, corner, output):
