@@ -83,117 +83,9 @@ XMB7 segment_b TAIL_SLOW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 
 * switch gate divider, 0.45 VDD through about 3.2 MOhm
 * rhigh keeps it to 0.4 uA; its temperature coefficient cancels in the ratio.
-* XRS1 (600 um) and XRS2 (490 um) are drawn as 60 and 49 interleaved 10 um segments, listed
-* here one by one because every segment adds its own contact resistance (1% of the total).
-* Equal segments keep the ratio at exactly 49/109.
-XRS1_1 VDD divider_top_1 VSS rhigh w=0.5u l=10u
-XRS1_2 divider_top_1 divider_top_2 VSS rhigh w=0.5u l=10u
-XRS1_3 divider_top_2 divider_top_3 VSS rhigh w=0.5u l=10u
-XRS1_4 divider_top_3 divider_top_4 VSS rhigh w=0.5u l=10u
-XRS1_5 divider_top_4 divider_top_5 VSS rhigh w=0.5u l=10u
-XRS1_6 divider_top_5 divider_top_6 VSS rhigh w=0.5u l=10u
-XRS1_7 divider_top_6 divider_top_7 VSS rhigh w=0.5u l=10u
-XRS1_8 divider_top_7 divider_top_8 VSS rhigh w=0.5u l=10u
-XRS1_9 divider_top_8 divider_top_9 VSS rhigh w=0.5u l=10u
-XRS1_10 divider_top_9 divider_top_10 VSS rhigh w=0.5u l=10u
-XRS1_11 divider_top_10 divider_top_11 VSS rhigh w=0.5u l=10u
-XRS1_12 divider_top_11 divider_top_12 VSS rhigh w=0.5u l=10u
-XRS1_13 divider_top_12 divider_top_13 VSS rhigh w=0.5u l=10u
-XRS1_14 divider_top_13 divider_top_14 VSS rhigh w=0.5u l=10u
-XRS1_15 divider_top_14 divider_top_15 VSS rhigh w=0.5u l=10u
-XRS1_16 divider_top_15 divider_top_16 VSS rhigh w=0.5u l=10u
-XRS1_17 divider_top_16 divider_top_17 VSS rhigh w=0.5u l=10u
-XRS1_18 divider_top_17 divider_top_18 VSS rhigh w=0.5u l=10u
-XRS1_19 divider_top_18 divider_top_19 VSS rhigh w=0.5u l=10u
-XRS1_20 divider_top_19 divider_top_20 VSS rhigh w=0.5u l=10u
-XRS1_21 divider_top_20 divider_top_21 VSS rhigh w=0.5u l=10u
-XRS1_22 divider_top_21 divider_top_22 VSS rhigh w=0.5u l=10u
-XRS1_23 divider_top_22 divider_top_23 VSS rhigh w=0.5u l=10u
-XRS1_24 divider_top_23 divider_top_24 VSS rhigh w=0.5u l=10u
-XRS1_25 divider_top_24 divider_top_25 VSS rhigh w=0.5u l=10u
-XRS1_26 divider_top_25 divider_top_26 VSS rhigh w=0.5u l=10u
-XRS1_27 divider_top_26 divider_top_27 VSS rhigh w=0.5u l=10u
-XRS1_28 divider_top_27 divider_top_28 VSS rhigh w=0.5u l=10u
-XRS1_29 divider_top_28 divider_top_29 VSS rhigh w=0.5u l=10u
-XRS1_30 divider_top_29 divider_top_30 VSS rhigh w=0.5u l=10u
-XRS1_31 divider_top_30 divider_top_31 VSS rhigh w=0.5u l=10u
-XRS1_32 divider_top_31 divider_top_32 VSS rhigh w=0.5u l=10u
-XRS1_33 divider_top_32 divider_top_33 VSS rhigh w=0.5u l=10u
-XRS1_34 divider_top_33 divider_top_34 VSS rhigh w=0.5u l=10u
-XRS1_35 divider_top_34 divider_top_35 VSS rhigh w=0.5u l=10u
-XRS1_36 divider_top_35 divider_top_36 VSS rhigh w=0.5u l=10u
-XRS1_37 divider_top_36 divider_top_37 VSS rhigh w=0.5u l=10u
-XRS1_38 divider_top_37 divider_top_38 VSS rhigh w=0.5u l=10u
-XRS1_39 divider_top_38 divider_top_39 VSS rhigh w=0.5u l=10u
-XRS1_40 divider_top_39 divider_top_40 VSS rhigh w=0.5u l=10u
-XRS1_41 divider_top_40 divider_top_41 VSS rhigh w=0.5u l=10u
-XRS1_42 divider_top_41 divider_top_42 VSS rhigh w=0.5u l=10u
-XRS1_43 divider_top_42 divider_top_43 VSS rhigh w=0.5u l=10u
-XRS1_44 divider_top_43 divider_top_44 VSS rhigh w=0.5u l=10u
-XRS1_45 divider_top_44 divider_top_45 VSS rhigh w=0.5u l=10u
-XRS1_46 divider_top_45 divider_top_46 VSS rhigh w=0.5u l=10u
-XRS1_47 divider_top_46 divider_top_47 VSS rhigh w=0.5u l=10u
-XRS1_48 divider_top_47 divider_top_48 VSS rhigh w=0.5u l=10u
-XRS1_49 divider_top_48 divider_top_49 VSS rhigh w=0.5u l=10u
-XRS1_50 divider_top_49 divider_top_50 VSS rhigh w=0.5u l=10u
-XRS1_51 divider_top_50 divider_top_51 VSS rhigh w=0.5u l=10u
-XRS1_52 divider_top_51 divider_top_52 VSS rhigh w=0.5u l=10u
-XRS1_53 divider_top_52 divider_top_53 VSS rhigh w=0.5u l=10u
-XRS1_54 divider_top_53 divider_top_54 VSS rhigh w=0.5u l=10u
-XRS1_55 divider_top_54 divider_top_55 VSS rhigh w=0.5u l=10u
-XRS1_56 divider_top_55 divider_top_56 VSS rhigh w=0.5u l=10u
-XRS1_57 divider_top_56 divider_top_57 VSS rhigh w=0.5u l=10u
-XRS1_58 divider_top_57 divider_top_58 VSS rhigh w=0.5u l=10u
-XRS1_59 divider_top_58 divider_top_59 VSS rhigh w=0.5u l=10u
-XRS1_60 divider_top_59 VSW VSS rhigh w=0.5u l=10u
-XRS2_1 VSW divider_bottom_1 VSS rhigh w=0.5u l=10u
-XRS2_2 divider_bottom_1 divider_bottom_2 VSS rhigh w=0.5u l=10u
-XRS2_3 divider_bottom_2 divider_bottom_3 VSS rhigh w=0.5u l=10u
-XRS2_4 divider_bottom_3 divider_bottom_4 VSS rhigh w=0.5u l=10u
-XRS2_5 divider_bottom_4 divider_bottom_5 VSS rhigh w=0.5u l=10u
-XRS2_6 divider_bottom_5 divider_bottom_6 VSS rhigh w=0.5u l=10u
-XRS2_7 divider_bottom_6 divider_bottom_7 VSS rhigh w=0.5u l=10u
-XRS2_8 divider_bottom_7 divider_bottom_8 VSS rhigh w=0.5u l=10u
-XRS2_9 divider_bottom_8 divider_bottom_9 VSS rhigh w=0.5u l=10u
-XRS2_10 divider_bottom_9 divider_bottom_10 VSS rhigh w=0.5u l=10u
-XRS2_11 divider_bottom_10 divider_bottom_11 VSS rhigh w=0.5u l=10u
-XRS2_12 divider_bottom_11 divider_bottom_12 VSS rhigh w=0.5u l=10u
-XRS2_13 divider_bottom_12 divider_bottom_13 VSS rhigh w=0.5u l=10u
-XRS2_14 divider_bottom_13 divider_bottom_14 VSS rhigh w=0.5u l=10u
-XRS2_15 divider_bottom_14 divider_bottom_15 VSS rhigh w=0.5u l=10u
-XRS2_16 divider_bottom_15 divider_bottom_16 VSS rhigh w=0.5u l=10u
-XRS2_17 divider_bottom_16 divider_bottom_17 VSS rhigh w=0.5u l=10u
-XRS2_18 divider_bottom_17 divider_bottom_18 VSS rhigh w=0.5u l=10u
-XRS2_19 divider_bottom_18 divider_bottom_19 VSS rhigh w=0.5u l=10u
-XRS2_20 divider_bottom_19 divider_bottom_20 VSS rhigh w=0.5u l=10u
-XRS2_21 divider_bottom_20 divider_bottom_21 VSS rhigh w=0.5u l=10u
-XRS2_22 divider_bottom_21 divider_bottom_22 VSS rhigh w=0.5u l=10u
-XRS2_23 divider_bottom_22 divider_bottom_23 VSS rhigh w=0.5u l=10u
-XRS2_24 divider_bottom_23 divider_bottom_24 VSS rhigh w=0.5u l=10u
-XRS2_25 divider_bottom_24 divider_bottom_25 VSS rhigh w=0.5u l=10u
-XRS2_26 divider_bottom_25 divider_bottom_26 VSS rhigh w=0.5u l=10u
-XRS2_27 divider_bottom_26 divider_bottom_27 VSS rhigh w=0.5u l=10u
-XRS2_28 divider_bottom_27 divider_bottom_28 VSS rhigh w=0.5u l=10u
-XRS2_29 divider_bottom_28 divider_bottom_29 VSS rhigh w=0.5u l=10u
-XRS2_30 divider_bottom_29 divider_bottom_30 VSS rhigh w=0.5u l=10u
-XRS2_31 divider_bottom_30 divider_bottom_31 VSS rhigh w=0.5u l=10u
-XRS2_32 divider_bottom_31 divider_bottom_32 VSS rhigh w=0.5u l=10u
-XRS2_33 divider_bottom_32 divider_bottom_33 VSS rhigh w=0.5u l=10u
-XRS2_34 divider_bottom_33 divider_bottom_34 VSS rhigh w=0.5u l=10u
-XRS2_35 divider_bottom_34 divider_bottom_35 VSS rhigh w=0.5u l=10u
-XRS2_36 divider_bottom_35 divider_bottom_36 VSS rhigh w=0.5u l=10u
-XRS2_37 divider_bottom_36 divider_bottom_37 VSS rhigh w=0.5u l=10u
-XRS2_38 divider_bottom_37 divider_bottom_38 VSS rhigh w=0.5u l=10u
-XRS2_39 divider_bottom_38 divider_bottom_39 VSS rhigh w=0.5u l=10u
-XRS2_40 divider_bottom_39 divider_bottom_40 VSS rhigh w=0.5u l=10u
-XRS2_41 divider_bottom_40 divider_bottom_41 VSS rhigh w=0.5u l=10u
-XRS2_42 divider_bottom_41 divider_bottom_42 VSS rhigh w=0.5u l=10u
-XRS2_43 divider_bottom_42 divider_bottom_43 VSS rhigh w=0.5u l=10u
-XRS2_44 divider_bottom_43 divider_bottom_44 VSS rhigh w=0.5u l=10u
-XRS2_45 divider_bottom_44 divider_bottom_45 VSS rhigh w=0.5u l=10u
-XRS2_46 divider_bottom_45 divider_bottom_46 VSS rhigh w=0.5u l=10u
-XRS2_47 divider_bottom_46 divider_bottom_47 VSS rhigh w=0.5u l=10u
-XRS2_48 divider_bottom_47 divider_bottom_48 VSS rhigh w=0.5u l=10u
-XRS2_49 divider_bottom_48 VSS VSS rhigh w=0.5u l=10u
+* Drawn as 22 and 18 interleaved segments of 27.25 um, which LVS merges in series, so the
+* ratio is 9/20 and follows gradients across the divider.
+XRS1 VDD VSW VSS rhigh w=0.5u l=599.5u
+XRS2 VSW VSS VSS rhigh w=0.5u l=490.5u
 
 .ends bauxite_bias

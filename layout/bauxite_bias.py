@@ -92,9 +92,11 @@ PMOS_ROWS = [
 STACK_ROWS = [[("XMA4", 1)]]
 
 # Switch gate divider, rhigh at w = 0.5 um in equal segments
-# 60 segments of XRS1 and 49 of XRS2, mirrored about an XRS2 segment in the middle, two shorted dummies at each end.
-SEGMENT_LENGTH, SEGMENT_WIDTH, SEGMENT_PITCH = 10, 0.5, 0.8
-SEGMENTS = {"XRS1": 60, "XRS2": 49}
+# 22 segments of XRS1 and 18 of XRS2 (a 9/20 ratio), mirrored about the middle, two shorted dummies at each end.
+# Extracted, each internal node of the chains couples to its neighbours, and 107 nodes of 10 um segments
+# made every whole-buffer bench two to seven times slower, so the segments are long and few.
+SEGMENT_LENGTH, SEGMENT_WIDTH, SEGMENT_PITCH = 27.25, 0.5, 0.8
+SEGMENTS = {"XRS1": 22, "XRS2": 18}
 RESISTOR_DUMMIES = 2
 
 # Trunk sides, nearest the block first
@@ -118,7 +120,8 @@ def divider_pattern():
             count_b += 1
         else:
             half.append("A")
-    return half + ["B"] + half[::-1]
+    middle = ["B"] if SEGMENTS["XRS2"] % 2 else []
+    return half + middle + half[::-1]
 
 
 def draw_divider(rows, base):
@@ -131,6 +134,8 @@ def draw_divider(rows, base):
     bottom_pad, top_pad = y0 - 0.28, y0 + length + 0.28
     levels = {"A_bottom": y0 - 1.0, "B_bottom": y0 - 1.7, "VSW": y0 - 2.4, "VDD": y0 - 3.1,
               "A_top": y0 + length + 1.0, "B_top": y0 + length + 1.7, "VSS": y0 + length + 2.4}
+    # a chain of an even count ends at the bottom, so VSS gets a line there too
+    levels["VSS_bottom"] = y0 - 3.8
     centres = []
     for index, kind in enumerate(pattern):
         x = x0 + index * SEGMENT_PITCH
@@ -150,10 +155,12 @@ def draw_divider(rows, base):
             drop(chain[index], pad, level)
             drop(chain[index + 1], pad, level)
             core.box(METAL2, chain[index], level - 0.15, chain[index + 1], level + 0.15)
-        ends = {"A": (("VDD", bottom_pad), ("VSW", bottom_pad)), "B": (("VSW", bottom_pad), ("VSS", top_pad))}[kind]
-        for x, (net, pad) in zip((chain[0], chain[-1]), ends):
-            drop(x, pad, levels[net])
-            lines.setdefault(net, []).append(x)
+        far = ("top", top_pad) if len(chain) % 2 else ("bottom", bottom_pad)
+        ends = {"A": (("VDD", "VDD", bottom_pad), ("VSW", "VSW", bottom_pad)),
+                "B": (("VSW", "VSW", bottom_pad), ("VSS", "VSS" if far[0] == "top" else "VSS_bottom", far[1]))}[kind]
+        for x, (net, level, pad) in zip((chain[0], chain[-1]), ends):
+            drop(x, pad, levels[level])
+            lines.setdefault((net, level), []).append(x)
 
     # dummies shorted in pairs, their tops on VSS
     dummies = [x for letter, x in centres if letter == "D"]
@@ -161,10 +168,10 @@ def draw_divider(rows, base):
         core.box(METAL1, left - 0.23, bottom_pad - 0.13, right + 0.23, bottom_pad + 0.13)
         for x in (left, right):
             drop(x, top_pad, levels["VSS"])
-            lines["VSS"].append(x)
+            lines.setdefault(("VSS", "VSS"), []).append(x)
 
-    for net, xs in lines.items():
-        rows.joins.setdefault(net, []).append((levels[net], 0.3, min(xs) - 0.15, max(xs) + 0.15))
+    for (net, level), xs in lines.items():
+        rows.joins.setdefault(net, []).append((levels[level], 0.3, min(xs) - 0.15, max(xs) + 0.15))
     left = centres[0][1] - 1.0
     right = centres[-1][1] + 1.0
     return levels["VSS"] + 0.6, (left, right)

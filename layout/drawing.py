@@ -1,6 +1,8 @@
 """Drawing primitives shared by the block layout scripts: snapped boxes, vias, the kit's PCells and pin labels."""
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [PDK, os.path.join(PDK, "pycell4klayout-api", "source", "python")]
@@ -21,10 +23,17 @@ def nm(value):
 
 
 def load_kit():
+    # The kit's loader writes each preprocessed PCell module into the temporary folder under a
+    # fixed name and deletes it, so two drawings at once race on one file. Each run gets its own folder.
+    private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+    tempfile.tempdir = private
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     except Exception as error:
         sys.exit(f"the SG13_dev PCell library failed to load: {error}")
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name("SG13_dev") is None:
         sys.exit("the SG13_dev PCell library is not registered")
 
