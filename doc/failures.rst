@@ -182,3 +182,13 @@ Metal1 notches between stacked via pads
 ---------------------------------------
 
 The output stage's first layout put a separate Metal1 pad on each via of a 0.16 um drain strip. The pads left 0.13 um notches between them, and the kit's deck reported 64 M1.b errors. One pad now covers each column of vias.
+
+Extracted divider that slowed every bench
+-----------------------------------------
+
+The switch-gate divider was first drawn as 60 and 49 interleaved rhigh segments of 10 um. Extracted, its 107 internal nodes carried several hundred coupling capacitors to one another, because the Metal2 links of one chain crossed the Metal1 drops of the other, and every whole-buffer bench with the bias block extracted ran two to seven times longer than with its schematic (``signoff sim`` at one corner: the gm bench at tt 1022 s against 143 s, the supply bench at ff_hot 186 s against 10 s). Dropping only those capacitors from one supply run took it from 29 s to 13 s with the same time points. The divider is now 22 and 18 segments of 27.25 um (599.5 and 490.5 um, a 9/20 ratio), still interleaved, mirrored about the middle and with dummies at both ends, and the bias block's extraction has 537 capacitors. With every block extracted the supply bench at ff_hot takes 26 s and the gm bench at tt about 140 s a run. The ratio moved from 0.4495 to 0.45 of VDD, under 1 mV at the current switch's gate.
+
+Two drawings at once broke the kit's PCell library
+-------------------------------------------------
+
+In the fault check the tail_segment build stopped with "the SG13_dev PCell library failed to load: No such file or directory: /tmp/bondpad_code_pre.py" while another block was being drawn. The kit's loader writes each preprocessed PCell module into the temporary folder under a fixed name and deletes it after the import, so two loads at the same time race on that file. Each drawing now points the loader at a temporary folder of its own, and the drawn GDS is unchanged (compared with KLayout's layout diff on the input core).

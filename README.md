@@ -51,7 +51,38 @@ A pMOS tail (3.5 uA low, 33.7 uA fast at tt, from the supply deck with device pr
 
 The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's drains into fixed nMOS sinks at the bottom (4.6 uA low and 40.9 uA fast at tt, 1.32 and 1.21 times the tail, from a copy of the supply bench with device probes on the tail and a sink, run on the schematic with signoff sim --schematic at tt outside CI, which the design failure notes describe). The output-side fold nodes are also the cascode sources where the Miller capacitors land, so the top level calls them CASP and CASN. The mirror is at the top because this low-voltage mirror needs its V_GS above its own V_DS and the cascode's, and at ff_hot the long-channel nMOS threshold is only about 0.1 V. The top mirror runs with about 0.09 V of V_SD (the same schematic runs), so that the nMOS pair keeps what drain voltage it can at VCM = VDD, and the sinks are 4.48 um long for output resistance on the first stage's output, which holds the DC gain at ff, 1.08 V, 105 C. A floating current source, a copy of the class-AB control, sits in the mirror's diode branch.
 
-The input core (both pairs, the tail, the current switch and the 1:1 mirror) is drawn in KLayout by `layout/bauxite_input.py` from the kit's device PCells: each pair, the switch and the mirror as a common-centroid row with dummies at both ends, substrate ties within LU.b reach of every N+ area, the pMOS devices in an n-well tied to VDD. Gate nets leave the rows to the left and pair drains to the right, so the Miller nodes do not run beside INP and INN. Every row is judged with the extracted core (capacitance only) in place of its schematic.
+## Layout
+
+Every block is drawn in KLayout by its own script in `layout/` from the kit's device PCells, one PCell at a time with explicit wiring, on the primitives of `layout/drawing.py`. Every port is labelled on metal in the block's top cell, substrate ties lie within LU.b reach of every N+ area, and each pMOS sits in an n-well tied as its schematic says. Every row of the specification simulates the six extractions (capacitance only) in place of the schematics. The top level still carries its estimated wire loads between the blocks, since the blocks are not assembled yet.
+
+| Block | Script | Size (um) | Area (um2) | Drawn as |
+|---|---|---|---|---|
+| bauxite_input | `layout/bauxite_input.py` | 78.40 x 132.23 | 10,367 | each pair, the current switch and the 1:1 mirror a common-centroid row with dummies at both ends; gate nets leave to the left and pair drains to the right, so the Miller nodes do not run beside INP and INN |
+| bauxite_summing | `layout/bauxite_summing.py` | 72.20 x 129.83 | 9,374 | the top mirror and the fold sinks common-centroid with end dummies, each cascode in a row of its own, the floating source beside the left branch, NDP, PDP, GP and GN on short narrow lines on the right |
+| bauxite_output | `layout/bauxite_output.py` | 39.65 x 66.37 | 2,632 | the class-AB control between the output pair's rows, each fast-mode segment beside its gate switches, XMABP in its own well on GP; OUT, drains and rails sized for 0.83 mA (below) |
+| bauxite_miller | `layout/bauxite_miller.py` | 83.90 x 90.34 | 7,580 | each 2.0 pF half as two 1.0 pF units, two spare units tied off on OUT, the 0.25 pF sections with their switches beside them; CASP and CASN on TopMetal1 straps at the top and bottom edges, OUT on the right |
+| bauxite_bias | `layout/bauxite_bias.py` | 114.44 x 229.63 | 26,279 | the reference diode and every nMOS master in one common-centroid array of 1 um / 4 um units with end dummies, on a source rail of their own; the divider as 22 and 18 interleaved rhigh segments of 27.25 um with dummies |
+| bauxite_mode | `layout/bauxite_mode.py` | 19.84 x 24.85 | 493 | the two complement inverters |
+
+The sizes are those the scripts print when `make` draws the blocks. Each block has a configuration of its own in `signoff/` with DRC in the kit's deck, LVS, the extraction and one row on the block alone, met at the four locked corners (signoff run of each configuration on commit e089054):
+
+| Configuration | Row | Limit | Worst of the four corners |
+|---|---|---|---|
+| bauxite_input | headroom_p_core, headroom_n_core (the whole buffer around the extracted core) | at least 25 mV | see the results below |
+| bauxite_summing | mirror_pole, top mirror pole from NDM to GP, fast mode | at least 12 MHz | 20.7 MHz at ss_hot |
+| bauxite_output | drive_near_rail, weaker of sinking and sourcing with OUT 0.1 V from its rail, fast mode | at least 0.75 mA | 0.79 mA at ss_hot |
+| bauxite_miller | miller_casp, OUT to CASP capacitance at 1 MHz, fast mode | 1.7 to 2.3 pF | 1.82 pF at ff_hot, 2.22 pF at ss_cold |
+| bauxite_bias | switch_gate_ratio, VSW over VDD | 0.4475 to 0.4525 | 0.450 at every corner |
+| bauxite_mode | complement_delay, worst edge into 100 fF | at most 2 ns | 0.63 ns at ss_hot |
+
+The output stage's metal carries the largest output current found in a run, 0.83 mA sinking in a full-scale step at ff_hot in fast mode (a `signoff sim --schematic` run of a scratch copy of the step bench with probes on the output devices, outside CI); at 105 C the SG13G2 Process Specification (section 2.15, maximum current densities) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a via.
+
+![input layout](doc/bauxite_input_layout.png)
+![summing layout](doc/bauxite_summing_layout.png)
+![output layout](doc/bauxite_output_layout.png)
+![miller layout](doc/bauxite_miller_layout.png)
+![bias layout](doc/bauxite_bias_layout.png)
+![mode layout](doc/bauxite_mode_layout.png)
 
 The output pair is class AB, with 10 uA of quiescent current in low mode and 134 uA in fast mode at tt. In low mode only a small part of each output transistor conducts, which keeps V_GS high enough at the hot corners for the two devices stacked above GP and below GN. Fast mode switches in the rest, at the transistors' gates, together with matching segments in the class-AB stacks.
 
