@@ -29,7 +29,7 @@ Block diagram
        INP  INN              +-------------| miller |<-+
                                            +--------+
 
-The analog blocks are hand-written SPICE subcircuits in ``analog/``; the input core (both pairs, the tail, the current switch and its mirror) is drawn in KLayout and every figure below simulates its extracted layout (capacitance only), with every other block from its schematic with junction areas and estimated wire loads. The sequencer is synthesisable SystemVerilog (``rtl/bauxite_sequencer.sv``).
+The analog blocks are hand-written SPICE subcircuits in ``analog/``; every block is drawn in KLayout, and the locked and project rows below simulate the six extracted layouts (capacitance only), with the top level's estimated wire loads between the blocks until they are assembled. The sequencer is synthesisable SystemVerilog (``rtl/bauxite_sequencer.sv``).
 
 Pins
 ----
@@ -128,7 +128,7 @@ The sequencer always passes through the state with fast tails and low-mode capac
 Figures
 -------
 
-Unless a row says otherwise, each figure comes from the CI run of commit eb1e70e (``.ci/run`` in a fresh clone with an empty HOME), on the extracted input core and the other blocks' schematics. Minimum and maximum are taken over the four locked corners and, where the crossings run covers the bench, over the eight crossings of the ranges as well (``make crossings`` on commit 3e532de, which has the same circuits; ``doc/crossings.rst``). Typical is tt. The margin is the distance from the worst value to the specification's limit.
+Unless a row says otherwise, each figure comes from the sign-off run of commit e089054 (``signoff run signoff/bauxite_span.toml`` on every block's extraction, capacitance only, with the top level's estimated wire loads between the blocks). Minimum and maximum are taken over the four locked corners and, where the crossings run covers the bench, over the eight crossings of the ranges as well (``make crossings`` on commit 5368c3e, which has the same circuits; ``doc/crossings.rst``). The offset in both modes is over the same 40 seeds at tt. Typical is tt. The margin is the distance from the worst value to the specification's limit.
 
 .. list-table:: Locked rows
    :header-rows: 1
@@ -145,79 +145,93 @@ Unless a row says otherwise, each figure comes from the CI run of commit eb1e70e
      - low
      - 4.89
      - 4.90
-     - 15.69 (ff, 1.08 V, 105 C)
+     - 15.70 (ff, 1.08 V, 105 C)
      - at most 20
-     - 4.31 (10.58 at the locked corners, ff_hot)
+     - 4.30 (9.42 at the locked corners, ff_hot)
    * - Offset sigma at mid-supply, 40 seeds (mV)
      - fast
      -
-     - 0.787
+     - 0.678
      -
      - at most 1.5 (stretch 0.8)
-     - 0.713 (stretch met by 0.013)
+     - 0.822 (stretch met by 0.122)
+   * - Offset sigma at mid-supply, 40 seeds (mV), project row
+     - low
+     -
+     - 1.096
+     -
+     - at most 1.5
+     - 0.404
    * - Offset shift, 0.1 V to VDD - 0.1 V, worst of 40 seeds (mV)
      - fast
-     - 0.21
      -
-     - 1.82
+     -
+     - 1.68
      - at most 4
-     - 2.18
+     - 2.32
+   * - Offset shift, same, project row (mV)
+     - low
+     -
+     -
+     - 1.52
+     - at most 4
+     - 2.48
    * - Open-loop DC gain at VDD/2 (dB)
      - low
-     - 70.54 (ff, 1.08 V, 105 C)
-     - 79.64
-     - 81.69
+     - 70.57 (ff, 1.08 V, 105 C)
+     - 79.66
+     - 81.71
      - at least 70
-     - 0.54
+     - 0.57
    * - Open-loop DC gain at VDD/2 (dB)
      - fast
-     - 70.14 (ff, 1.08 V, 105 C)
-     - 79.29
-     - 82.01
+     - 70.17 (ff, 1.08 V, 105 C)
+     - 79.32
+     - 82.03
      - at least 70
-     - 0.14 (1.47 at the locked corners, ff_hot)
+     - 0.17 (1.51 at the locked corners, ff_hot)
    * - Unity-gain bandwidth, worst of 0.1 V, VDD/2, VDD - 0.1 V (MHz)
      - low
-     - 1.33 (ss_hot)
-     - 1.89
-     - 2.44
+     - 1.32 (ss_hot)
+     - 1.87
+     - 2.42
      - at least 1
-     - 0.33
+     - 0.32
    * - Unity-gain bandwidth, same (MHz)
      - fast
-     - 8.80 (ss_hot)
+     - 8.76 (ss_hot)
      - 12.67
-     - 16.05
+     - 16.09
      - at least 8
-     - 0.80
+     - 0.76
    * - Phase margin, worst of the three common modes (deg)
      - low
-     - 72.6
-     - 76.0
-     - 78.7
+     - 72.8
+     - 76.3
+     - 78.8
      - at least 55
-     - 17.6
+     - 17.8
    * - Phase margin, same (deg)
      - fast
-     - 59.3 (ff, 1.32 V, 0 C)
-     - 63.7
-     - 68.6
+     - 59.9 (ff, 1.32 V, 0 C)
+     - 64.2
+     - 68.9
      - at least 55
-     - 4.3 (6.6 at the locked corners, ff_hot)
+     - 4.9 (7.0 at the locked corners, ff_hot)
    * - Gain margin, same (dB)
      - low
-     - 13.65
-     - 14.61
-     - 15.65
+     - 13.09
+     - 14.07
+     - 15.11
      - at least 10
-     - 3.65
+     - 3.09
    * - Gain margin, same (dB)
      - fast
-     - 11.69 (ff, 1.08 V, 105 C)
-     - 12.86
-     - 14.61
+     - 10.88 (ss_cold)
+     - 12.44
+     - 13.19
      - at least 10
-     - 1.69 (1.95 at the locked corners, ss_cold)
+     - 0.88
    * - Quiescent supply current, output at VDD/2 (uA)
      - low
      - 24.3 (fs, 1.08 V, 0 C)
@@ -228,10 +242,10 @@ Unless a row says otherwise, each figure comes from the CI run of commit eb1e70e
    * - Quiescent supply current, same (uA)
      - fast
      - 222.5 (ss_cold)
-     - 277.3
+     - 277.2
      - 329.9 (ff_hot)
      - at most 300, at tt
-     - 22.7 at tt
+     - 22.8 at tt
    * - Follower tracking error on plateaus at 50 mV, VDD/2, VDD - 50 mV (mV)
      - low
      - 0.33
@@ -248,39 +262,39 @@ Unless a row says otherwise, each figure comes from the CI run of commit eb1e70e
      - 3.40
    * - Overshoot on 20 mV steps (%)
      - low
-     - 0.10
-     - 0.13
-     - 0.33
+     - 0.14
+     - 0.19
+     - 0.36
      - at most 25
-     - 24.7
+     - 24.6
    * - Overshoot on 20 mV steps (%)
      - fast
-     - 1.92
-     - 4.64
-     - 6.89 (ff, 1.32 V, 0 C)
+     - 1.82
+     - 3.97
+     - 7.51 (ff, 1.32 V, 0 C)
      - at most 25
-     - 18.1
+     - 17.5
    * - Power-up time to within 5 mV (us)
      - both
      - 0
      - 0
-     - 1.07 (ss_hot, low mode)
+     - 1.07 (ss_hot and ff_hot, low mode)
      - at most 50
      - 48.9
    * - Model GBW against the transistors (%)
      - low
-     - 2.19
-     - 2.60
-     - 4.31 (ff_hot)
+     - 1.64
+     - 3.07
+     - 4.80 (ff_hot)
      - at most 15
-     - 10.7
+     - 10.2
    * - Model GBW against the transistors (%)
      - fast
-     - 3.62
-     - 5.01
-     - 9.75 (ff_hot)
+     - 3.47
+     - 4.99
+     - 9.54 (ff_hot)
      - at most 15
-     - 5.3
+     - 5.5
    * - Sequencer bench failures, unknown outputs after reset
      -
      -
@@ -303,7 +317,7 @@ Unless a row says otherwise, each figure comes from the CI run of commit eb1e70e
      - 0
      - met
 
-The supply current rows hold at typical only; the other corners and the crossings are shown for information. The minimum and maximum of the supply current come from the supply record (``doc/records/supply.txt``) and the crossings run.
+The supply current rows hold at typical only; the other corners and the crossings are shown for information. The minimum and maximum of the supply current come from the supply record (``doc/records/supply.txt``, with the core extracted and the other blocks' schematics) and the crossings run. With every block extracted the fast-mode figure at ff_hot is again 329.9 uA (``signoff sim`` of the supply bench at ff_hot on commit e089054).
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -319,45 +333,45 @@ The supply current rows hold at typical only; the other corners and the crossing
    * - Follower error from READY onwards, both directions, three input levels (mV)
      - sequencer
      - 0.33
-     - 0.73
-     - 2.18 (ff_hot)
+     - 0.74
+     - 2.19 (ff_hot)
      - at most 5
-     - 2.82
+     - 2.81
    * - pMOS tail V_SD above 4 UT at VDD/2 (mV)
      - fast
-     - 39.2 (ss_cold)
-     - 134.7
-     - 249.7
+     - 39.0 (ss_cold)
+     - 134.5
+     - 249.5
      - at least 25
-     - 14.2
+     - 14.0
    * - nMOS mirror output V_DS above 4 UT at VDD/2 (mV)
      - fast
-     - 83.4 (ss_cold)
-     - 168.1
-     - 260.8
+     - 83.8 (ss_cold)
+     - 168.5
+     - 261.3
      - at least 25
-     - 58.4
+     - 58.8
    * - pMOS pair V_SD above 4 UT at VCM = 0 (mV)
      - low
      - -8.2 (ff, 1.08 V, 105 C)
      - 145.0
      - 198.2
      - at least 0
-     - missed at the crossing, open
+     - missed at the crossing, out of reach
    * - nMOS pair V_DS above 4 UT at VCM = VDD (mV)
      - low
      - -75.3 (ff, 1.08 V, 105 C)
      - 52.6
      - 110.8
      - at least 0
-     - missed at ss_hot, ff_hot and the hot 1.08 V crossings, open
+     - missed at ss_hot, ff_hot and the hot 1.08 V crossings, out of reach
 
-The two pair rows are open on the project's pending list after three recorded attempts (design failure notes); gm variation, which they protect, meets its row at every corner and crossing.
+The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out of reach in this architecture, after three recorded attempts each (``doc/records/attempts/``, from the design failure notes), and stay on the project's pending list printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff, with the long-channel nMOS threshold near 0.1 V, a weak-inversion V_GS cannot also cover 4 UT. The nMOS pair is short of 4 UT by 24.7 mV at ss_hot, 59.3 mV at ff_hot and 75.3 mV at ff, 1.08 V, 105 C in low mode (12.8 mV there in fast mode, and 37.1 and 67.4 mV at sf and fs, 1.08 V, 105 C in low mode); the pMOS pair is 8.2 mV short at VCM = 0 at ff, 1.08 V, 105 C and 6.7 mV at sf, 1.08 V, 105 C in low mode. Near the rail the conducting pair then has some drain conductance, and gm variation, which these rows protect, meets its row at every corner and crossing (at most 15.7 %).
 
 Figures for integration
 -----------------------
 
-These come from benches of their own, recorded by ``make records`` at the four locked corners (``doc/records/BENCH.txt``, on commit 5224f23, the gm record on c5ca66d; both have the circuits of the CI run); the mode change times are the sequencer's counts; the specification sets no limit on them. The input core is extracted and the other blocks are schematic.
+These come from benches of their own, recorded by ``make records`` at the four locked corners (``doc/records/BENCH.txt``, on commit 5224f23, the gm record on c5ca66d; before the other blocks were drawn); the mode change times are the sequencer's counts; the specification sets no limit on them. In those records the input core is extracted and the other blocks are schematic, and they were not run again with every block extracted. The rows above moved by at most 1.3 dB of gain margin and 0.1 MHz of bandwidth between the two, which is the size of change to expect in these figures.
 
 .. list-table:: Figures for integration
    :header-rows: 1
@@ -558,19 +572,19 @@ These come from benches of their own, recorded by ``make records`` at the four l
 
 Noise is an estimate from ngspice's .noise on the sparse solver, because ngspice has no periodic noise analysis; the 1 kOhm source resistor is made noiseless in the deck, so the figures are the buffer's own. The kit's rhigh and rppd resistors make exactly 4kTR of thermal noise in .noise (a scratch deck of each resistor alone at tt, 27 C, not kept). PSRR is from VDD, with the mode pin on the same supply in fast mode. The gm variation in fast mode is large because the pairs are in moderate inversion at the fast tail, where gm/I falls with current, and the nMOS pair's gm/I is lower than the pMOS pair's; no row limits it.
 
-The input core measures 78.40 x 132.23 um (10,367 um2), from the layout script's build in the CI run; DRC is clean and LVS matches.
+The blocks measure 78.40 x 132.23 um (input core), 72.20 x 129.83 um (summing stage), 39.65 x 66.37 um (output stage), 83.90 x 90.34 um (Miller capacitors), 114.44 x 229.63 um (bias) and 19.84 x 24.85 um (mode), 56,725 um2 in all before assembly, from the layout scripts' builds on commit e089054; DRC is clean and LVS matches on each (signoff run of each block's configuration).
 
 Model
 -----
 
-``model/bauxite_span.va`` is a Verilog-A model for OpenVAF with the buffer's ports, in which TAIL_FAST and COMP_FAST act separately. Its parameters come from block runs at each corner (the model bench, ``model/fit.py``): Gm(VCM) and the tail from the input core, the Miller capacitance from the Miller block, each pair's path through the summing stage (a pole-zero doublet and a pole pair) and the first stage's transimpedance from the summing and output blocks with the load, swing from the output block and offset from the follower's sweep. The model's GBW agrees with the transistors within 4.3 % in low mode and 9.7 % in fast mode at the four locked corners (CI run above), and within 8.2 % with the pins split. Its phase margin reads 3 to 8 degrees higher than the transistors', because it leaves out the input pairs' own phase lag (about 12 degrees at 15 MHz in fast mode, from an AC copy of the model bench's input fixture at tt with the core extracted, run once outside CI and not kept); use the transistors for stability.
+``model/bauxite_span.va`` is a Verilog-A model for OpenVAF with the buffer's ports, in which TAIL_FAST and COMP_FAST act separately. Its parameters come from block runs at each corner (the model bench, ``model/fit.py``): Gm(VCM) and the tail from the input core, the Miller capacitance from the Miller block, each pair's path through the summing stage (a pole-zero doublet and a pole pair) and the first stage's transimpedance from the summing and output blocks with the load, swing from the output block and offset from the follower's sweep. The model's GBW agrees with the transistors within 4.8 % in low mode and 9.5 % in fast mode at the four locked corners (sign-off run above, every block extracted), and within 8.1 % with the pins split (ff_hot, same run). Its phase margin reads 3 to 8 degrees higher than the transistors', because it leaves out the input pairs' own phase lag (about 12 degrees at 15 MHz in fast mode, from an AC copy of the model bench's input fixture at tt with the core extracted, run once outside CI and not kept); use the transistors for stability.
 
 On the model fitted at tt (``make model-records`` on commit 3dc8875, which has the same circuits and model): the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 30 uV in low mode and 100 uV in fast mode, and a full-scale sine (50 mV from each rail) shows THD of -86.8 dB at 1 kHz in low mode and -75.6 dB at 10 kHz in fast mode (``doc/records/model_linearity.txt``, ``doc/records/model_spectrum.txt``). The fast-mode distortion comes from the gm variation over the common mode. Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
 
 Plots
 -----
 
-From ``make plots`` on commit c5ca66d, at tt, drawn by ``tools/plot_datasheet.py``; the last is the drawn input core (``make layout-plot``):
+From ``make plots`` on commit c5ca66d (core extracted, other blocks schematic, not redrawn since), at tt, drawn by ``tools/plot_datasheet.py``; the last are the drawn blocks (``make layout-plot``):
 
 .. image:: gm_common_mode.png
 
@@ -581,3 +595,13 @@ From ``make plots`` on commit c5ca66d, at tt, drawn by ``tools/plot_datasheet.py
 .. image:: offset_histogram.png
 
 .. image:: bauxite_input_layout.png
+
+.. image:: bauxite_summing_layout.png
+
+.. image:: bauxite_output_layout.png
+
+.. image:: bauxite_miller_layout.png
+
+.. image:: bauxite_bias_layout.png
+
+.. image:: bauxite_mode_layout.png

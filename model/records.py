@@ -323,6 +323,8 @@ def main():
     parser.add_argument("--corner", default="ss_hot", help="corner of the fault record")
     parser.add_argument("--output", default="doc/records")
     arguments = parser.parse_args()
+    # refuse a tree with changes before any simulation, not after it
+    commit()
     output = ROOT / arguments.output
     output.mkdir(parents=True, exist_ok=True)
     if arguments.record == "model":

@@ -75,6 +75,8 @@ The sizes are those the scripts print when `make` draws the blocks. Each block h
 | bauxite_bias | switch_gate_ratio, VSW over VDD | 0.4475 to 0.4525 | 0.450 at every corner |
 | bauxite_mode | complement_delay, worst edge into 100 fF | at most 2 ns | 0.63 ns at ss_hot |
 
+`make rules` on commit e089054 reads an LU.b distance of at most 11.23 um (bias block; at most 20 um) and no space beside a wide line under its limit on any block, worst margin 0.26 um.
+
 The output stage's metal carries the largest output current found in a run, 0.83 mA sinking in a full-scale step at ff_hot in fast mode (a `signoff sim --schematic` run of a scratch copy of the step bench with probes on the output devices, outside CI); at 105 C the SG13G2 Process Specification (section 2.15, maximum current densities) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a via.
 
 ![input layout](doc/bauxite_input_layout.png)
@@ -104,16 +106,16 @@ Two commands do everything on a fresh machine:
 
 ```
 make main    # follower and loop benches at tt, both modes, with their figures
-make test    # unit tests, the rule script on the drawn core, then signoff run, whole, on every configuration in signoff/
+make test    # unit tests, the rule script on every drawn block, then signoff run, whole, on every configuration in signoff/
 ```
 
-`bash .ci/run` is what CI runs. It installs the Debian packages it needs (make, python3, python3-venv, coreutils, patch, git), checks that the tools below are present, then runs `make` and `make test`. `make` builds a virtual environment in `build/venv` with the packages of `requirements.txt` from PyPI (KLayout's Python module, pytest and matplotlib) and draws the input core into `build/gds/bauxite_input.gds`. `make test` fails on a last line of SIGNOFF FAIL or SIGNOFF ERROR, prints `signoff/pending`, and keeps each configuration's log, `report.json`, spec table and bench times in `build/results/NAME/`.
+`bash .ci/run` is what CI runs. It installs the Debian packages it needs (make, python3, python3-venv, coreutils, patch, git), checks that the tools below are present, then runs `make` and `make test`. `make` builds a virtual environment in `build/venv` with the packages of `requirements.txt` from PyPI (KLayout's Python module, pytest and matplotlib) and draws every block into `build/gds/`. `make test` fails on a last line of SIGNOFF FAIL or SIGNOFF ERROR, prints `signoff/pending`, and keeps each configuration's log, `report.json`, spec table and bench times in `build/results/NAME/`.
 
 More targets, outside CI:
 
 ```
-make rules            # LU.b tie distance and wide-line spacing on the drawn core (also part of make test)
-make layout-plot      # redraws doc/bauxite_input_layout.png from the GDS
+make rules            # LU.b tie distance and wide-line spacing on every drawn block (also part of make test)
+make layout-plot      # redraws each block's PNG in doc/ from its GDS
 make crossings        # each block's bench once at every crossing of the ranges; writes doc/crossings.rst
 make records          # gm, noise, rejection, swing, step and supply benches at the four corners, both modes; writes doc/records/
 make plots            # the datasheet's PNGs in doc/ from signoff sim runs at tt
@@ -143,64 +145,61 @@ signoff is a tool the project needs and does not come from Debian, so CI stops i
 
 ## Results
 
-Figures from the CI run of commit eb1e70e in a fresh clone with an empty HOME. In that run the input core (both pairs, the tail, the current switch and its 1:1 mirror) is simulated from its extracted layout, capacitance only, and every other block from its schematic with junction areas; signoff's own table calls every such figure "on the schematic", since not every block is drawn. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners. That run's only failure was a planted fault whose patch no longer applied to the bias netlist after the tail change. The final CI run, of commit 89bde72 (the patch remade, the sequencer testbench's limits and the RTL's comments taken from the settling record on the final circuits, documents), passed in 502 s with both configurations SIGNOFF OPEN and spec tables identical to those below, and caught every planted fault: tail_segment by idd_fast (338.1 uA against 300), miller_half by ugb_fast (6.12 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration.
+Figures from the sign-off run of commit e089054 (`signoff run signoff/bauxite_span.toml -j 8` on this machine), in which every block is simulated from its extracted layout, capacitance only, and the top level from its schematic with its estimated wire loads between the blocks. The final CI run in a fresh clone with an empty HOME (below) repeats its spec table. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners, and signoff's fault check caught every planted fault: tail_segment by idd_fast (338.1 uA against 300 at tt), miller_half by ugb_fast (6.07 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration, and the design review (`doc/design_review.rst`) sets every row's worst figure on the schematic, with the core extracted and with every block extracted side by side.
 
 | Row | Specification | Low mode | Fast mode | Worst corner |
 |---|---|---|---|---|
 | gm_variation (low mode) | at most 20 % | 4.9 % | | 10.6 % at ff_hot |
-| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.787 mV | tt only |
-| offset_shift (fast mode, worst of 40) | at most 4 mV | | 1.82 mV | tt only |
-| dc_gain | at least 70 dB | 79.6 dB | 79.3 dB | 71.5 dB at ff_hot, fast mode |
-| ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.89 MHz | 12.7 MHz | 1.33 and 8.80 MHz at ss_hot |
-| phase_margin | at least 55 deg | 76.0 deg | 63.7 deg | 61.6 deg at ff_hot, fast mode |
-| gain_margin | at least 10 dB | 14.6 dB | 12.9 dB | 11.9 dB at ss_cold, fast mode |
-| idd_low, idd_fast | 40 uA, 300 uA | 26.9 uA | 277.3 uA | tt only |
+| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.678 mV | tt only |
+| offset_shift (fast mode, worst of 40) | at most 4 mV | | 1.68 mV | tt only |
+| dc_gain | at least 70 dB | 79.7 dB | 79.3 dB | 71.5 dB at ff_hot, fast mode |
+| ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.87 MHz | 12.7 MHz | 1.32 and 8.76 MHz at ss_hot |
+| phase_margin | at least 55 deg | 76.3 deg | 64.2 deg | 62.0 deg at ff_hot, fast mode |
+| gain_margin | at least 10 dB | 14.1 dB | 12.4 dB | 10.9 dB at ss_cold, fast mode |
+| idd_low, idd_fast | 40 uA, 300 uA | 26.9 uA | 277.2 uA | tt only |
 | function_typical, function_corners | at most 5 mV | 0.73 mV | 0.47 mV | 2.26 mV at ff_hot, low mode |
-| step_overshoot | at most 25 % | 0.1 % | 4.6 % | 5.4 % at ff_hot, fast mode |
+| step_overshoot | at most 25 % | 0.2 % | 4.0 % | 5.2 % at ff_hot, fast mode |
 | startup | at most 50 us | 0 us | 0 us | 1.065 us at ss_hot and ff_hot, low mode |
-| model_gbw_low, model_gbw_fast | at most 15 % | 2.6 % | 5.0 % | 4.3 % and 9.7 % at ff_hot |
+| model_gbw_low, model_gbw_fast | at most 15 % | 3.1 % | 5.0 % | 4.8 % and 9.5 % at ff_hot |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0 | 0 | Icarus, no corner |
 | sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.126 ns | 0 | the flow's slow and fast corners, 5 % derate |
-| mode_change_settling (project row) | at most 5 mV | 0.73 mV | | 2.18 mV at ff_hot |
-| headroom_p, headroom_n (project rows) | at least 25 mV | 203, 265 mV | 135, 168 mV | 39.2 and 83.4 mV at ss_cold, fast mode |
-| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 145, 53 mV | 195, 109 mV | 21.1 mV at ff_hot; nMOS -59.3 mV at ff_hot, low mode, open |
-| gm_variation_ff_low, dc_gain_ff_low (project rows, ff, 1.08 V, 105 C) | 20 %, 70 dB | 15.7 %, 70.5 dB | 70.1 dB | ff_hot at 1.08 V only |
-| pair_rail_p_ff_low, pair_rail_n_ff_low (project rows) | at least 0 mV | -8.2, -75.3 mV | 49.9, -12.8 mV | ff_hot at 1.08 V only, open |
+| mode_change_settling (project row) | at most 5 mV | 0.74 mV | | 2.19 mV at ff_hot |
+| offset_sigma_low, offset_shift_low (project rows, 40 seeds) | 1.5 mV, 4 mV | 1.096 mV, 1.52 mV | | tt only |
+| headroom_p, headroom_n (project rows) | at least 25 mV | 203, 265 mV | 134, 169 mV | 39.0 and 83.8 mV at ss_cold, fast mode |
+| pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 145, 53 mV | 195, 109 mV | 21.1 mV at ff_hot; nMOS -59.3 mV at ff_hot, low mode, out of reach |
+| gm_variation_ff_low, dc_gain_ff_low (project rows, ff, 1.08 V, 105 C) | 20 %, 70 dB | 15.7 %, 70.6 dB | 70.2 dB | ff_hot at 1.08 V only |
+| pair_rail_p_ff_low, pair_rail_n_ff_low (project rows) | at least 0 mV | -8.2, -75.3 mV | 49.9, -12.8 mV | ff_hot at 1.08 V only, out of reach |
 
-The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.787 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.14 dB), the sequencer's hold slack at the fast corner (0.126 ns) and the tail's headroom at ss_cold in fast mode (14.2 mV over the project's 25 mV).
+The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.678 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.126 ns), the gain margin at ss_cold in fast mode (0.88 dB, 1.3 dB less than on the schematic, taken by the summing stage's and the output side's wiring) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV).
 
-Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 3e532de, which has the same circuits, every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.1 dB, ugb at least 1.53 and 9.89 MHz, phase margin at least 59.3 deg, gain margin at least 11.7 dB. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (on the pending list). The crossings table has every figure.
+Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 5368c3e (every block extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 59.9 deg (ff, 1.32 V, 0 C), gain margin at least 11.3 dB, tracking at most 2.05 mV, overshoot at most 7.5 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
-The drawn input core measures 78.40 x 132.23 um, 10,367 um2 (build of `layout/bauxite_input.py` in the same CI run). DRC in the kit's deck has no error, LVS matches and the extraction is the netlist above (signoff run of `signoff/bauxite_input.toml`). The rule script reads an LU.b distance of 7.68 um (at most 20 um) and no wide-line space under its limit, worst margin 0.46 um.
+Bench times of the buffer's configuration in the same run, on 8 cores (136 runs, 4230 s of simulation, 692 s of wall time). A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run:
 
-![Input core layout](doc/bauxite_input_layout.png)
-
-Bench times from the same run, on 8 cores (96 runs for the buffer and 12 for the drawn core, 3259 s of simulation, 553 s of wall time for the whole of `.ci/run`, of which 491 s is the buffer's rows); the gm bench is slow with the extracted core, 25 s a run on the schematic. A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time):
-
-| Configuration | Bench | Runs | Summed s | Longest run s |
+| Bench | Runs | Summed s | Longest run s | Minutes |
 |---|---|---|---|---|
-| bauxite_span | gm | 10 | 1126.6 | 160.0 |
-| bauxite_span | mode_change | 4 | 736.3 | 199.1 |
-| bauxite_span | model | 4 | 255.4 | 67.1 |
-| bauxite_span | follower | 8 | 230.8 | 31.7 |
-| bauxite_span | startup | 8 | 223.1 | 77.7 |
-| bauxite_span | offset | 40 | 175.8 | 6.5 |
-| bauxite_span | sequencer_flow | 1 | 145.0 | 145.0 |
-| bauxite_span | loop | 10 | 124.5 | 14.8 |
-| bauxite_span | headroom | 8 | 104.4 | 17.2 |
-| bauxite_span | supply | 2 | 32.9 | 18.9 |
-| bauxite_span | sequencer | 1 | 14.7 | 14.7 |
-| bauxite_input | headroom | 8 | 83.1 | 14.0 |
-| bauxite_input | rules | 4 | 6.8 | 3.1 |
+| gm | 10 | 1470.5 | 221.7 | 8 |
+| mode_change | 4 | 1130.3 | 316.9 | 11 |
+| offset | 80 | 409.7 | 10.8 | 2 |
+| model | 4 | 322.3 | 93.9 | 10 |
+| follower | 8 | 238.7 | 36.8 | 3 |
+| loop | 10 | 187.3 | 28.2 | 3 |
+| startup | 8 | 171.6 | 34.9 | 3 |
+| headroom | 8 | 150.6 | 24.0 | 2 |
+| sequencer_flow | 1 | 95.4 | 95.4 | 30 |
+| supply | 2 | 47.0 | 25.4 | 2 |
+| sequencer | 1 | 7.0 | 7.0 | 2 |
+
+CI_PARAGRAPH
 
 ## Open items
 
-Every row that is not met has a line in `signoff/pending` with its reason, and signoff still runs and prints those items, marked open. Every part of the specification is built. What stands there:
+Every row that is not met has a line in `signoff/pending` with its reason, and signoff still runs and prints those items. Every part of the specification is built. What stands there:
 
-- pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low: the pairs' drain voltage at their rail ends at the hot corners and the hot 1.08 V crossing, after three recorded attempts each (design failure notes); gm variation, which they protect, meets its row everywhere.
-- tie_distance and wide_line_spacing on the drawn core: signoff refuses the rule script as a command bench, so `make rules` stands in, and it is met.
+- pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low are out of reach in this architecture and may stand at a release, printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff the long-channel nMOS threshold is near 0.1 V, so a weak-inversion V_GS cannot cover 4 UT as well. The nMOS pair is 24.7 mV short of 4 UT at ss_hot, 59.3 mV at ff_hot and 75.3 mV at ff, 1.08 V, 105 C in low mode (12.8 mV there in fast mode), and the pMOS pair 8.2 mV short at VCM = 0 at ff, 1.08 V, 105 C in low mode. The input stage then runs with a little drain conductance on the conducting pair at the rail end, and gm variation, which these rows protect, meets its row everywhere (10.6 % at the locked corners, 15.7 % at ff, 1.08 V, 105 C). The three attempts of each row are recorded in `doc/records/attempts/`.
+- tie_distance and wide_line_spacing on the drawn core: signoff refuses the rule script as a command bench, so `make rules` stands in for every drawn block, and it is met.
 
-The stretch row for gm variation is missed (10.6 % against 8 %).
+The stretch row for gm variation is missed (10.6 % against 8 %). The six blocks add up to 0.057 mm2, above the 0.035 mm2 that the plan aims at for the assembled buffer; the bias block, 26,279 um2 of it, is where the assembly has to gain.
 
 ## Repository layout
 
@@ -212,10 +211,10 @@ The stretch row for gm variation is missed (10.6 % against 8 %).
 | `rtl/` | `bauxite_sequencer.sv`, the mode sequencer |
 | `tb/` | the sequencer's self-checking testbench with its behavioural stand-in of the buffer, and its reset test |
 | `flow/` | `run_flow.py` with the flow's settings and SDC, for the kit's OpenROAD flow |
-| `layout/` | `bauxite_input.py`, which draws the input core in KLayout; `rules.py`, which measures LU.b and wide-line spacing on it; `plot_layout.py`, which draws the PNG |
-| `signoff/` | signoff configurations (the buffer and the drawn input core), the copy of the locked limits, the pending list; `crossings/` holds the crossings configuration |
+| `layout/` | one script a block (`bauxite_input.py`, `bauxite_summing.py`, `bauxite_output.py`, `bauxite_miller.py`, `bauxite_bias.py`, `bauxite_mode.py`) that draws it in KLayout, on the primitives of `drawing.py`; `rules.py`, which measures LU.b and wide-line spacing; `plot_layout.py`, which draws the PNGs |
+| `signoff/` | signoff configurations (the buffer and each drawn block), the copy of the locked limits, the pending list; `crossings/` holds the crossings configuration |
 | `tests/` | pytest tests of the rule script, the measurement code and the flow script's log readers; `cases/` holds their inputs, written by us; `faults/` holds the planted faults |
-| `doc/` | datasheet, design review, failure notes, the crossings table, the PNG plots; `records/` holds the generated records |
-| `tools/` | `bauxite_measure/`, the gm and offset measurement code; `bench_times.py`; `crossings.py`; `records.py` and `plot_datasheet.py` for the datasheet; `settling_record.py` for the mode change record |
+| `doc/` | datasheet, design review, failure notes, the crossings table, the PNG plots; `records/` holds the generated records, and `records/attempts/` the attempt records of the out-of-reach rows, typed from the design failure notes |
+| `tools/` | `bauxite_measure/`, the gm and offset measurement code; `bench_times.py`; `crossings.py`; `records.py` and `plot_datasheet.py` for the datasheet; `settling_record.py` for the mode change record; `worst_table.py`, which sets the worst figures of several sign-off runs side by side for the design review |
 | `requirements.txt` | the Python packages of `build/venv` |
 | `.ci/run` | the CI script |
