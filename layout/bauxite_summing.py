@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import CONT, GATPOLY, METAL1, METAL2, METAL3, NBULAY, NWELL, PSD, Canvas, check_fingers, load_kit, nm  # noqa: E402
+from drawing import GATPOLY, METAL1, METAL2, METAL3, NBULAY, NWELL, PSD, Canvas, check_fingers, gate_bar, load_kit, nm  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, body, total W (um), L (um), fingers
@@ -186,12 +186,7 @@ def draw_group(core, group, x, base, row_top, y_active, finger_width, tracks, st
 
     # gates
     for name, strips, gates in drawn:
-        for gate_left, gate_right in gates:
-            core.box(GATPOLY, gate_left, y_active + finger_width, gate_right, bar[1])
-            core.box(CONT, (gate_left + gate_right) / 2 - 0.08, bar[0] + 0.10, (gate_left + gate_right) / 2 + 0.08, bar[0] + 0.26)
-        core.box(GATPOLY, gates[0][0], bar[0], gates[-1][1], bar[1])
-        centres = [(left + right) / 2 for left, right in gates]
-        core.box(METAL1, centres[0] - 0.13, bar[0], centres[-1] + 0.13, bar[1])
+        centres = gate_bar(core, gates, y_active + finger_width, bar)
         if name is None:
             continue
         stub = (centres[0] + centres[-1]) / 2

@@ -103,6 +103,17 @@ class Canvas:
         print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
+def gate_bar(canvas, gates, top, bar):
+    """Gate fingers joined by a contacted poly bar above the active; returns the fingers' centres."""
+    for gate_left, gate_right in gates:
+        canvas.box(GATPOLY, gate_left, top, gate_right, bar[1])
+        canvas.box(CONT, (gate_left + gate_right) / 2 - 0.08, bar[0] + 0.10, (gate_left + gate_right) / 2 + 0.08, bar[0] + 0.26)
+    canvas.box(GATPOLY, gates[0][0], bar[0], gates[-1][1], bar[1])
+    centres = [(left + right) / 2 for left, right in gates]
+    canvas.box(METAL1, centres[0] - 0.13, bar[0], centres[-1] + 0.13, bar[1])
+    return centres
+
+
 def via_array(canvas, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
     """Vias on a regular grid inside a box, for wide current paths (the metals are drawn by the caller)"""
     pitch = size + space
