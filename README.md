@@ -145,7 +145,7 @@ signoff is a tool the project needs and does not come from Debian, so CI stops i
 
 ## Results
 
-Figures from the sign-off run of commit e089054 (`signoff run signoff/bauxite_span.toml -j 8` on this machine), in which every block is simulated from its extracted layout, capacitance only, and the top level from its schematic with its estimated wire loads between the blocks. The final CI run in a fresh clone with an empty HOME (below) repeats its spec table. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners, and signoff's fault check caught every planted fault: tail_segment by idd_fast (338.1 uA against 300 at tt), miller_half by ugb_fast (6.07 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration, and the design review (`doc/design_review.rst`) sets every row's worst figure on the schematic, with the core extracted and with every block extracted side by side.
+Figures from the sign-off run of commit e089054 (`signoff run signoff/bauxite_span.toml -j 8` on this machine), in which every block is simulated from its extracted layout, capacitance only, and the top level from its schematic with its estimated wire loads between the blocks. The final CI run in a fresh clone with an empty HOME (below) gives the same spec table. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners, and signoff's fault check caught every planted fault: tail_segment by idd_fast (338.1 uA against 300 at tt), miller_half by ugb_fast (6.07 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration, and the design review (`doc/design_review.rst`) sets every row's worst figure on the schematic, with the core extracted and with every block extracted side by side.
 
 | Row | Specification | Low mode | Fast mode | Worst corner |
 |---|---|---|---|---|
@@ -174,23 +174,21 @@ The mode change row, the model rows and the sequencer's rows run with the sequen
 
 Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 5368c3e (every block extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 59.9 deg (ff, 1.32 V, 0 C), gain margin at least 11.3 dB, tracking at most 2.05 mV, overshoot at most 7.5 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
-Bench times of the buffer's configuration in the same run, on 8 cores (136 runs, 4230 s of simulation, 692 s of wall time). A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run:
+The final CI run, `.ci/run` of commit 15ad3fe in a fresh clone with an empty HOME on 8 cores, passed in 749 s of wall time with the buffer's configuration and the input core's SIGNOFF OPEN and the five other blocks' configurations SIGNOFF PASS. Its spec table for the buffer is identical to that of the sign-off run above, its fault check caught all three planted circuit and logic faults with the same figures, and the 98 unit tests passed. Its bench times for the buffer (136 runs, 4109 s of simulation; the blocks' own configurations add about 60 s) are below. A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run, and the summed time stays far under 3 hours, so a 2-core machine also finishes within CI's 120 minutes:
 
 | Bench | Runs | Summed s | Longest run s | Minutes |
 |---|---|---|---|---|
-| gm | 10 | 1470.5 | 221.7 | 8 |
-| mode_change | 4 | 1130.3 | 316.9 | 11 |
-| offset | 80 | 409.7 | 10.8 | 2 |
-| model | 4 | 322.3 | 93.9 | 10 |
-| follower | 8 | 238.7 | 36.8 | 3 |
-| loop | 10 | 187.3 | 28.2 | 3 |
-| startup | 8 | 171.6 | 34.9 | 3 |
-| headroom | 8 | 150.6 | 24.0 | 2 |
-| sequencer_flow | 1 | 95.4 | 95.4 | 30 |
-| supply | 2 | 47.0 | 25.4 | 2 |
-| sequencer | 1 | 7.0 | 7.0 | 2 |
-
-CI_PARAGRAPH
+| gm | 10 | 1411.2 | 221.3 | 8 |
+| mode_change | 4 | 1145.3 | 321.5 | 11 |
+| offset | 80 | 427.1 | 10.8 | 2 |
+| model | 4 | 311.1 | 88.9 | 10 |
+| follower | 8 | 213.1 | 30.3 | 3 |
+| startup | 8 | 165.3 | 34.8 | 3 |
+| loop | 10 | 161.5 | 26.0 | 3 |
+| headroom | 8 | 136.9 | 22.9 | 2 |
+| sequencer_flow | 1 | 89.0 | 89.0 | 30 |
+| supply | 2 | 41.8 | 22.4 | 2 |
+| sequencer | 1 | 6.6 | 6.6 | 2 |
 
 ## Open items
 
