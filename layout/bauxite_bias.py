@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import METAL1, METAL2, NWELL, Canvas, UnitRows, check_fingers, load_kit, nm  # noqa: E402
+from drawing import METAL1, METAL2, Canvas, UnitRows, check_fingers, load_kit, nm  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, total W (um), L (um), fingers

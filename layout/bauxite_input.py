@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import ACTIV, GATPOLY, METAL1, METAL2, METAL3, NBULAY, NWELL, PSD, Canvas, check_fingers, gate_bar, load_kit, nm  # noqa: E402
+from drawing import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TAP_NAMES, Canvas, check_fingers, end_taps, gate_bar, load_kit, nm, tie_end_dummies  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, total W (um), L (um), fingers
@@ -68,7 +68,7 @@ def row_width(core, kind, fingers, units, finger_width, length):
     return (len(units) - 2) * (unit + UNIT_GAP) + 2 * (end + UNIT_GAP) - UNIT_GAP
 
 
-def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
+def draw_row(core, kind, fingers, pattern, letters, base, centre):
     """One row of PCells with its tracks, gate straps and end taps. Returns its top and its taps' outer edges."""
     units = row_units(pattern, letters)
     devices = [name for name in units if name]
@@ -125,15 +125,8 @@ def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
         core.box(PSD, left_edge - 0.18, y_active - 0.3, right_edge + 0.18, top_active + 0.3)
 
     # end taps
-    tap_left = left_edge - TAP_GAP - 1.0
-    tap_right = right_edge + TAP_GAP
-    for tap_x in (tap_left, tap_right):
-        core.place(tap_name, {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
-        core.box(METAL1, tap_x + 0.08, base - STRIP_GAP - 0.3, tap_x + 0.92, row_top + STRIP_GAP + 0.3)
-        if kind == "pmos":
-            # The ntap PCell draws nBuLay around itself; bridge it to the strips to avoid NBL.b gaps.
-            core.box(NBULAY, tap_x - 0.24, base - STRIP_GAP - 0.3, tap_x + 1.24, row_top + STRIP_GAP + 0.3)
-    tap_centres = (tap_left + 0.5, tap_right + 0.5)
+    tap_centres = end_taps(core, kind, left_edge, right_edge, base, row_top, TAP_GAP, STRIP_GAP)
+    tap_left, tap_right = tap_centres[0] - 0.5, tap_centres[1] - 0.5
 
     # gates
     for name, x, width, strips, gates, finger_width in drawn:
@@ -154,13 +147,8 @@ def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
             core.via1(strip, tracks[drain if index % 2 else source])
 
     # dummies tied to the rail through the end taps
-    for (name, x, width, strips, gates, finger_width), tap in ((drawn[0], tap_centres[0]), (drawn[-1], tap_centres[1])):
-        for strip, _ in strips:
-            core.box(METAL1, strip - 0.08, y_active - 0.75, strip + 0.08, y_active)
-        far = max(strips, key=lambda strip: abs(strip[0] - tap))[0]
-        core.box(METAL1, far, y_active - 0.75, tap, y_active - 0.45)
-        centre_gate = sum(gates[0]) / 2
-        core.box(METAL1, centre_gate, bar[0], tap, bar[1])
+    ends = ((drawn[0], tap_centres[0]), (drawn[-1], tap_centres[1]))
+    tie_end_dummies(core, [([strip for strip, _ in unit[3]], unit[4], tap) for unit, tap in ends], y_active, bar)
 
     # tracks and straps out to the trunks
     runs = [(net, y, track_width) for net, y in tracks.items()] + [(net, y, 0.5) for net, y in straps.items()]
@@ -177,12 +165,12 @@ def draw_row(core, kind, fingers, pattern, letters, base, centre, tap_name):
 
 def draw_block(core, kind, rows, base, centre):
     """Rows of one device type between tap strips, and their well. Returns its top edge and extent."""
-    tap_name = {"nmos": "ptap1", "pmos": "ntap1"}[kind]
+    tap_name = TAP_NAMES[kind]
     strips = [base]
     y = base + 1.0 + STRIP_GAP
     extent = [None, None]
     for fingers, pattern, letters in rows:
-        top, left, right = draw_row(core, kind, fingers, pattern, letters, y, centre, tap_name)
+        top, left, right = draw_row(core, kind, fingers, pattern, letters, y, centre)
         extent = [min(left, extent[0] if extent[0] is not None else left), max(right, extent[1] or right)]
         strips.append(top + STRIP_GAP)
         y = top + STRIP_GAP + 1.0 + STRIP_GAP

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import GATPOLY, METAL1, METAL2, METAL3, NBULAY, NWELL, PSD, Canvas, check_fingers, gate_bar, load_kit, nm  # noqa: E402
+from drawing import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TAP_NAMES, Canvas, check_fingers, end_taps, gate_bar, load_kit, nm, tie_end_dummies  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, body, total W (um), L (um), fingers
@@ -52,7 +52,6 @@ RIGHT = [["NDP", "PDP"], ["GP", "GN"]]
 # The Miller nodes and the output gates get narrow lines to keep their wiring capacitance down.
 NARROW = {"NDP", "PDP", "GP", "GN"}
 PORTS = ["VDD", "VSS", "NDP", "NDM", "PDP", "PDM", "VBN", "VCP", "VCN", "VABP", "VABN", "GP", "GN"]
-TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
 
 # Spacings (um)
 UNIT_GAP = 0.4
@@ -153,7 +152,6 @@ def draw_row(core, row, base, x_left=None):
 def draw_group(core, group, x, base, row_top, y_active, finger_width, tracks, straps, bar):
     fingers, pattern, letters = group
     kind, rail = group_kind(group), group_body(group)
-    tap_name = TAPS[kind]
     length = DEVICES[letters[pattern[0]]][6]
     units = [None] + [letters[letter] for letter in pattern] + [None]
 
@@ -174,15 +172,8 @@ def draw_group(core, group, x, base, row_top, y_active, finger_width, tracks, st
         core.box(PSD, left_edge - 0.18, y_active - 0.3, right_edge + 0.18, y_active + finger_width + 0.3)
 
     # end taps
-    tap_left = left_edge - TAP_GAP - 1.0
-    tap_right = right_edge + TAP_GAP
-    for tap_x in (tap_left, tap_right):
-        core.place(tap_name, {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
-        core.box(METAL1, tap_x + 0.08, base - STRIP_GAP - 0.3, tap_x + 0.92, row_top + STRIP_GAP + 0.3)
-        if kind == "pmos":
-            # The ntap PCell draws nBuLay around itself; bridge it to the strips to avoid NBL.b gaps.
-            core.box(NBULAY, tap_x - 0.24, base - STRIP_GAP - 0.3, tap_x + 1.24, row_top + STRIP_GAP + 0.3)
-    tap_centres = (tap_left + 0.5, tap_right + 0.5)
+    tap_centres = end_taps(core, kind, left_edge, right_edge, base, row_top, TAP_GAP, STRIP_GAP)
+    tap_left, tap_right = tap_centres[0] - 0.5, tap_centres[1] - 0.5
 
     # gates
     for name, strips, gates in drawn:
@@ -203,12 +194,8 @@ def draw_group(core, group, x, base, row_top, y_active, finger_width, tracks, st
             core.via1(strip, tracks[drain if index % 2 else source])
 
     # dummies tied to the body through the end taps
-    for (name, strips, gates), tap in ((drawn[0], tap_centres[0]), (drawn[-1], tap_centres[1])):
-        for strip in strips:
-            core.box(METAL1, strip - 0.08, y_active - 0.75, strip + 0.08, y_active)
-        far = max(strips, key=lambda strip: abs(strip - tap))
-        core.box(METAL1, far, y_active - 0.75, tap, y_active - 0.45)
-        core.box(METAL1, sum(gates[0]) / 2, bar[0], tap, bar[1])
+    ends = ((drawn[0], tap_centres[0]), (drawn[-1], tap_centres[1]))
+    tie_end_dummies(core, [(strips, gates, tap) for (_, strips, gates), tap in ends], y_active, bar)
 
     # tracks and straps out to the trunks
     used = {net for name in group_devices(group) for net in (DEVICES[name][1], DEVICES[name][3])}
@@ -232,7 +219,7 @@ def draw_group(core, group, x, base, row_top, y_active, finger_width, tracks, st
 
 def draw_block(core, kind, rows, base):
     """Rows of one device type between tap strips, and their well. Returns its top edge, extent and strips."""
-    tap_name = TAPS[kind]
+    tap_name = TAP_NAMES[kind]
     strips = [base]
     y = base + 1.0 + STRIP_GAP
     left, right = [], []

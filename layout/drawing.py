@@ -114,6 +114,29 @@ def gate_bar(canvas, gates, top, bar):
     return centres
 
 
+def end_taps(canvas, kind, left_edge, right_edge, base, row_top, tap_gap, strip_gap):
+    """A substrate or well tap at each end of a row, its Metal1 reaching the tap strips; returns the tap centres."""
+    tap_left = left_edge - tap_gap - 1.0
+    tap_right = right_edge + tap_gap
+    for tap_x in (tap_left, tap_right):
+        canvas.place(TAP_NAMES[kind], {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
+        canvas.box(METAL1, tap_x + 0.08, base - strip_gap - 0.3, tap_x + 0.92, row_top + strip_gap + 0.3)
+        if kind == "pmos":
+            # The ntap PCell draws nBuLay around itself; bridge it to the strips to avoid NBL.b gaps.
+            canvas.box(NBULAY, tap_x - 0.24, base - strip_gap - 0.3, tap_x + 1.24, row_top + strip_gap + 0.3)
+    return tap_left + 0.5, tap_right + 0.5
+
+
+def tie_end_dummies(canvas, ends, y_active, bar):
+    """Sources, drains and gates of each end dummy tied to the tap beside it; ends holds (strips, gates, tap)."""
+    for strips, gates, tap in ends:
+        for strip in strips:
+            canvas.box(METAL1, strip - 0.08, y_active - 0.75, strip + 0.08, y_active)
+        far = max(strips, key=lambda strip: abs(strip - tap))
+        canvas.box(METAL1, far, y_active - 0.75, tap, y_active - 0.45)
+        canvas.box(METAL1, sum(gates[0]) / 2, bar[0], tap, bar[1])
+
+
 def via_array(canvas, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
     """Vias on a regular grid inside a box, for wide current paths (the metals are drawn by the caller)"""
     pitch = size + space
@@ -241,15 +264,8 @@ class UnitRows:
             core.box(PSD, left_edge - 0.18, y_active - 0.3, right_edge + 0.18, top_active + 0.3)
 
         # end taps of the rail
-        tap_name = TAP_NAMES[kind]
-        tap_left = left_edge - ROW_TAP_GAP - 1.0
-        tap_right = right_edge + ROW_TAP_GAP
-        for tap_x in (tap_left, tap_right):
-            core.place(tap_name, {"w": "1u", "l": f"{row_top - base:.2f}u"}, tap_x, base)
-            core.box(METAL1, tap_x + 0.08, base - ROW_STRIP_GAP - 0.3, tap_x + 0.92, row_top + ROW_STRIP_GAP + 0.3)
-            if kind == "pmos":
-                core.box(NBULAY, tap_x - 0.24, base - ROW_STRIP_GAP - 0.3, tap_x + 1.24, row_top + ROW_STRIP_GAP + 0.3)
-        tap_centres = (tap_left + 0.5, tap_right + 0.5)
+        tap_centres = end_taps(core, kind, left_edge, right_edge, base, row_top, ROW_TAP_GAP, ROW_STRIP_GAP)
+        tap_left, tap_right = tap_centres[0] - 0.5, tap_centres[1] - 0.5
 
         # gates, one bar and one stub for every PCell
         for name, (drain, gate, source), strips, gates, finger_width in drawn:
