@@ -143,3 +143,13 @@ settling-record: all
 	  $(SIGNOFF) sim $(CONFIG) mode_change --corner $$corner --at record=1 --out build/signoff/record_$$corner; \
 	done
 	$(PYTHON) tools/settling_record.py
+
+# LEF abstracts of drawn blocks
+.PHONY: lef
+lef: $(DRAWN:%=build/lef/%.lef)
+
+# The bias block's VSS comes out in two labelled pieces that the level above joins.
+build/lef/bauxite_bias.lef: LEF_OPTIONS := --joined VSS
+
+build/lef/%.lef: build/gds/%.gds layout/write_lef.py analog/%.spice | $(VENV_DONE)
+	$(KLAYOUT_PYTHON) layout/write_lef.py $< analog/$*.spice $@ $(LEF_OPTIONS)
