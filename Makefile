@@ -143,3 +143,8 @@ settling-record: all
 	  $(SIGNOFF) sim $(CONFIG) mode_change --corner $$corner --at record=1 --out build/signoff/record_$$corner; \
 	done
 	$(PYTHON) tools/settling_record.py
+
+# xschem symbol of the top level against its .subckt line
+.PHONY: symbol
+symbol:
+	$(PYTHON) tools/check_symbol.py
