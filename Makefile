@@ -153,3 +153,8 @@ build/lef/bauxite_bias.lef: LEF_OPTIONS := --joined VSS
 
 build/lef/%.lef: build/gds/%.gds layout/write_lef.py analog/%.spice | $(VENV_DONE)
 	$(KLAYOUT_PYTHON) layout/write_lef.py $< analog/$*.spice $@ $(LEF_OPTIONS)
+
+# xschem symbol of the top level against its .subckt line
+.PHONY: symbol
+symbol:
+	$(PYTHON) tools/check_symbol.py
