@@ -15,15 +15,4 @@ xsumming VDD VSS casp ndm casn pdm vbn vcp vcn vabp vabn gp gn bauxite_summing
 xoutput VDD VSS gp gn vabp vabn OUT TAIL_FAST tail_slow bauxite_output
 xmiller VDD VSS OUT casp casn COMP_FAST comp_slow bauxite_miller
 
-* wire loads
-* The output-side pair drains are the cascode sources (casp, casn), so their
-* route to the summing stage and the Miller capacitors carries both loads.
-xwire_ndm ndm VSS cparasitic c=15f
-xwire_pdm pdm VSS cparasitic c=15f
-xwire_casp casp VSS cparasitic c=35f
-xwire_casn casn VSS cparasitic c=35f
-xwire_gp gp VSS cparasitic c=20f
-xwire_gn gn VSS cparasitic c=20f
-xwire_out OUT VSS cparasitic c=50f
-
 .ends bauxite_span

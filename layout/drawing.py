@@ -14,6 +14,7 @@ ACTIV, GATPOLY, CONT, NWELL, PSD, NBULAY = (1, 0), (5, 0), (6, 0), (31, 0), (14,
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
 TOPVIA1, TOPMETAL1, MIM = (125, 0), (126, 0), (36, 0)
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 PIN, LABEL = 2, 25
 
 
@@ -352,3 +353,46 @@ class UnitRows:
                     core.label(METAL3, label, x, centre, 0.8, pin)
         missing = [net for net in self.joins if net not in left_nets + right_nets]
         return missing
+
+
+# Via stacks
+# metal layers from the bottom up, and for each via between two of them: size, space in an array,
+# lower and upper metal enclosure; the top metals' minimum widths
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+VIAS = {METAL1: (VIA1, 0.19, 0.29, 0.06, 0.06), METAL2: (VIA2, 0.19, 0.29, 0.06, 0.06),
+        METAL3: (VIA3, 0.19, 0.29, 0.06, 0.06), METAL4: (VIA4, 0.19, 0.29, 0.06, 0.06),
+        METAL5: (TOPVIA1, 0.42, 0.42, 0.10, 0.42), TOPMETAL1: (TOPVIA2, 0.90, 1.06, 0.50, 0.50)}
+MIN_WIDTH = {TOPMETAL1: 1.64, TOPMETAL2: 2.0}
+
+
+def stack(canvas, box, lower, upper, boxes=None):
+    """Vias from metal lower up to metal upper over box (x0, y0, x1, y1); the metals above lower are drawn over
+    box, or over boxes[layer] where given. Returns the via count of each level."""
+    boxes = boxes or {}
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    drawn = {}
+    for layer in levels:
+        x0, y0, x1, y1 = boxes.get(layer, box)
+        width = MIN_WIDTH.get(layer, 0)
+        if x1 - x0 < width:
+            x0, x1 = (x0 + x1 - width) / 2, (x0 + x1 + width) / 2
+        if y1 - y0 < width:
+            y0, y1 = (y0 + y1 - width) / 2, (y0 + y1 + width) / 2
+        drawn[layer] = (x0, y0, x1, y1)
+        if layer != lower:
+            canvas.box(layer, x0, y0, x1, y1)
+    counts = []
+    for below, above in zip(levels, levels[1:]):
+        via, size, space, margin_below, margin_above = VIAS[below]
+        lower_box, upper_box = drawn[below], drawn[above]
+        inner = (max(lower_box[0] + margin_below, upper_box[0] + margin_above), max(lower_box[1] + margin_below, upper_box[1] + margin_above),
+                 min(lower_box[2] - margin_below, upper_box[2] - margin_above), min(lower_box[3] - margin_below, upper_box[3] - margin_above))
+        if inner[2] - inner[0] < size - 1e-6 or inner[3] - inner[1] < size - 1e-6:
+            sys.exit(f"no room for a {via} via in {box}")
+        # centred on the 5 nm grid, so that every via keeps its exact size after snapping
+        x_mid, y_mid = nm((inner[0] + inner[2]) / 2) / 1000, nm((inner[1] + inner[3]) / 2) / 1000
+        half_x = min(x_mid - inner[0], inner[2] - x_mid)
+        half_y = min(y_mid - inner[1], inner[3] - y_mid)
+        inner = (x_mid - half_x, y_mid - half_y, x_mid + half_x, y_mid + half_y)
+        counts.append(via_array(canvas, via, *inner, size=size, space=space, margin=0))
+    return counts
