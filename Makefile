@@ -23,7 +23,7 @@ NETLISTS := $(BLOCKS:%=analog/%.spice)
 .PHONY: all main test rules crossings layout-plot clean
 
 # Sources
-all: $(NETLISTS) $(GDS)
+all: $(NETLISTS) $(GDS) build/lef/bauxite_span.lef
 	@for netlist in $(NETLISTS); do \
 	  block=$$(basename $$netlist .spice); \
 	  grep -qiE "^\.subckt[[:space:]]+$$block([[:space:]]|$$)" $$netlist \
@@ -45,6 +45,9 @@ $(VENV_DONE): requirements.txt
 build/gds/%.gds: layout/%.py layout/drawing.py | $(VENV_DONE)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# The assembled buffer places every block's GDS, so a changed block redraws it too.
+build/gds/bauxite_span.gds: $(filter-out build/gds/bauxite_span.gds,$(GDS))
 
 # LU.b and wide-line spacing measured on every drawn block in our own code
 rules: $(GDS)

@@ -19,7 +19,6 @@ DECKS = ROOT / "model" / "decks"
 MODEL_SOURCE = ROOT / "model" / "bauxite_span.va"
 LOOP_BENCH = ROOT / "benches" / "loop.sp"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
-TOP = ROOT / "analog" / "bauxite_span.spice"
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # pin states: tail_fast, comp_fast
@@ -60,7 +59,9 @@ class Runner:
         self.header = Path(header).read_text()
         self.netlist = netlist
         self.osdi = osdi
-        self.top = self._top_subcircuit()
+        # The whole buffer comes from the netlist too, extracted from the assembled layout.
+        if not re.search(r"(?im)^\.subckt\s+bauxite_span\s", Path(netlist).read_text()):
+            raise FitError("the netlist holds no bauxite_span: list the top among the model bench's cells")
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
         for name in KIT_OSDI:
@@ -70,19 +71,12 @@ class Runner:
         lines.append(f"osdi {osdi}")
         (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    @staticmethod
-    def _top_subcircuit():
-        # the top level's own lines, without the block includes that the netlist replaces
-        lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
-        return "\n".join(lines) + "\n"
-
-    def run(self, name, body, params, with_top=True, subfolder="."):
+    def run(self, name, body, params, subfolder="."):
         parameters = "\n".join(f".param {key} = {value!r}" for key, value in params.items())
         deck = "\n".join([
             f"BAUXITE-SPAN model fit: {name}",
             self.header,
             f".include {self.netlist}",
-            self.top if with_top else "",
             parameters,
             body,
             parameters,
@@ -172,7 +166,7 @@ def fit_state(runner, state, vdd, log):
         holders.append(f"b{holder} {holder}_hold 0 v = pwl(v(cm), {table})")
     name = f"input_dc_{state}"
     _, seconds = run(name, common + deck("input_dc.sp") + "\n".join(holders) + "\n",
-                     {**pins, "step": INPUT_STEP_V}, with_top=False)
+                     {**pins, "step": INPUT_STEP_V})
     log(f"run {name}: {seconds} s")
     sweep = bauxite_measure.read_sweep(here / "input_sweep.txt")
     vcm = next(iter(sweep.values()))
@@ -196,8 +190,7 @@ def fit_state(runner, state, vdd, log):
 
     # Miller capacitance
     name = f"miller_ac_{state}"
-    miller, seconds = run(name, common + deck("miller_ac.sp"), {**pins, **voltages, "probe": MILLER_PROBE_HZ},
-                                 with_top=False)
+    miller, seconds = run(name, common + deck("miller_ac.sp"), {**pins, **voltages, "probe": MILLER_PROBE_HZ},)
     log(f"run {name}: {seconds} s")
     cc = need(miller, "cc", name)
     sources["cc"] = name
@@ -207,8 +200,7 @@ def fit_state(runner, state, vdd, log):
     for path, level in (("n", vdd - 0.1), ("p", 0.1)):
         name = f"stage2_ac_{path}_{state}"
         currents = {key: interpolate(level, vcm, sweep[key]) for key in ("i_ndp", "i_ndm", "i_pdp", "i_pdm")}
-        stage2, seconds = run(name, common + deck("stage2_ac.sp"), {**pins, **currents, "path_n": int(path == "n")},
-                              with_top=False)
+        stage2, seconds = run(name, common + deck("stage2_ac.sp"), {**pins, **currents, "path_n": int(path == "n")},)
         log(f"run {name}: {seconds} s")
         if abs(need(stage2, "stage2_out_v", name) - vdd / 2) > 0.01:
             raise FitError(f"{name}: the servo left OUT at {stage2['stage2_out_v']} V")
@@ -232,8 +224,7 @@ def fit_state(runner, state, vdd, log):
 
     # output swing with the load
     name = f"swing_dc_{state}"
-    swing, seconds = run(name, common + deck("swing_dc.sp"), {**pins, **at_middle, "itail": itail},
-                                with_top=False)
+    swing, seconds = run(name, common + deck("swing_dc.sp"), {**pins, **at_middle, "itail": itail},)
     log(f"run {name}: {seconds} s")
     swing_low = need(swing, "swing_low_v", name)
     swing_high = need(swing, "swing_high_v", name)
@@ -361,8 +352,8 @@ def model_card(parameters):
     return values, f".model bauxite_span_fit bauxite_span {body}"
 
 
-def loop_figures(runner, name, text, state, with_top=True):
-    figures, seconds = runner.run(name, mode_deck(text, state), {}, with_top=with_top, subfolder=state)
+def loop_figures(runner, name, text, state):
+    figures, seconds = runner.run(name, mode_deck(text, state), {}, subfolder=state)
     return {level: need(figures, f"ugb_hz_{level}", name) for level in LEVELS}, figures, seconds
 
 
@@ -374,10 +365,15 @@ def model_loop_deck(card):
         raise FitError("the loop bench's output window block was not found")
     # the window block probes transistor nodes that the model does not have
     text = text[:start] + text[end + len("destroy\n"):]
+    # the netlist defines bauxite_span as the extracted buffer, so the model stands under a name of its own
+    instance = "xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span"
+    if text.count(instance) != 1:
+        raise FitError("the loop bench no longer instantiates the buffer as xdut")
+    text = text.replace(instance, instance + "_model")
     wrapper = "\n".join([
-        ".subckt bauxite_span VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST",
+        ".subckt bauxite_span_model VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST",
         "nmodel VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST bauxite_span_fit",
-        ".ends bauxite_span",
+        ".ends bauxite_span_model",
         card,
     ])
     lines = text.splitlines()
@@ -407,7 +403,7 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         buffer_jobs = {state: pool.submit(loop_figures, runner, f"loop_buffer_{state}", LOOP_BENCH.read_text(), state)
                        for state in STATES}
-        model_jobs = {state: pool.submit(loop_figures, runner, f"loop_model_{state}", model_loop_deck(card), state, False)
+        model_jobs = {state: pool.submit(loop_figures, runner, f"loop_model_{state}", model_loop_deck(card), state)
                       for state in STATES}
         buffer = {state: job.result() for state, job in buffer_jobs.items()}
         model = {state: job.result() for state, job in model_jobs.items()}
