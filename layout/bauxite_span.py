@@ -392,29 +392,29 @@ def supplies(top, core):
     summing_vdd.line(TOPMETAL1, x0, middle - 1.5, x1, middle + 1.5)
     core.box(TOPMETAL2, x0, middle - 1.5, 251.0, middle + 1.5)
     summing_vdd.vias(TOPMETAL1, (x0, middle - 1.5, 251.0, middle + 1.5))
-    summing_vdd.line(TOPMETAL2, 229.0, middle - 1.5, 233.0, 220.0)
-    summing_vdd.line(TOPMETAL2, vdd_star[2], 216.0, 233.0, 220.0)
+    summing_vdd.line(TOPMETAL2, 229.0, middle - 1.5, 233.0, 218.0)
+    summing_vdd.line(TOPMETAL2, vdd_star[2], 214.0, 233.0, 218.0)
 
-    # output stage: its own lines to both stars, for the output current
+    # output stage: its own lines to both stars, wide for the output current
     x0, y0, x1, y1 = rail("bauxite_output", "VDD")
     middle = (y0 + y1) / 2
     output_vdd = feeder("output VDD")
-    output_vdd.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.0, x1, middle + 1.0)})
-    output_vdd.line(TOPMETAL1, x0, middle - 1.0, x1, middle + 1.0)
-    core.box(TOPMETAL2, x0, middle - 1.0, x1, middle + 1.0)
-    output_vdd.vias(TOPMETAL1, (x0, middle - 1.0, x1, middle + 1.0))
-    output_vdd.line(TOPMETAL2, 255.0, middle - 1.0, 259.0, 230.0)
-    output_vdd.line(TOPMETAL2, vdd_star[2], 226.0, 259.0, 230.0)
+    output_vdd.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 2.0, x1, middle + 2.0)})
+    output_vdd.line(TOPMETAL1, x0, middle - 2.0, x1, middle + 2.0)
+    core.box(TOPMETAL2, x0, middle - 2.0, x1, middle + 2.0)
+    output_vdd.vias(TOPMETAL1, (x0, middle - 2.0, x1, middle + 2.0))
+    output_vdd.line(TOPMETAL2, 253.0, middle - 2.0, 261.0, 232.0)
+    output_vdd.line(TOPMETAL2, vdd_star[2], 224.0, 261.0, 232.0)
 
     x0, y0, x1, y1 = rail("bauxite_output", "VSS")
     middle = (y0 + y1) / 2
     output_vss = feeder("output VSS")
-    output_vss.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.0, x1, middle + 1.0)})
-    output_vss.line(TOPMETAL1, x0, middle - 1.0, x1, middle + 1.0)
-    core.box(TOPMETAL2, x0, middle - 1.0, x1, middle + 1.0)
-    output_vss.vias(TOPMETAL1, (x0, middle - 1.0, x1, middle + 1.0))
-    output_vss.line(TOPMETAL2, 255.0, -6.0, 259.0, middle + 1.0)
-    output_vss.line(TOPMETAL2, vss_star[2], -6.0, 259.0, -2.0)
+    output_vss.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 2.0, x1, middle + 2.0)})
+    output_vss.line(TOPMETAL1, x0, middle - 2.0, x1, middle + 2.0)
+    core.box(TOPMETAL2, x0, middle - 2.0, x1, middle + 2.0)
+    output_vss.vias(TOPMETAL1, (x0, middle - 2.0, x1, middle + 2.0))
+    output_vss.line(TOPMETAL2, 253.0, -6.0, 261.0, middle + 2.0)
+    output_vss.line(TOPMETAL2, vss_star[2], -6.0, 261.0, 2.0)
 
     # substrate ring, tied to the bias VSS line at one place
     stack(core, (60.0, RING[1], 70.0, RING[1] + 1.0), METAL1, TOPMETAL1, {TOPMETAL1: (60.0, -6.0, 70.0, -2.4)})
