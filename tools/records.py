@@ -24,6 +24,7 @@ BENCHES = {
     "swing": ["swing_low_mv", "swing_high_mv", "out_at_zero_mv", "out_at_vdd_mv"],
     "step": ["slew_rise_v_us", "slew_fall_v_us", "settle_rise_us", "settle_fall_us"],
     "supply": ["idd_ua"],
+    "input_cap": ["cin_min_ff", "cin_max_ff", "cin_low_ff", "cin_mid_ff", "cin_high_ff"],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
