@@ -73,7 +73,7 @@ else
 end
 shell test -s sequencer.vvp || echo "Error: sequencer.vvp was not built"
 
-save v(tail_drive) v(comp_drive) v(ready_monitor) v(inp_bottom) v(out_bottom) v(inp_middle) v(out_middle) v(inp_top) v(out_top)
+save v(tail_drive) v(comp_drive) v(ready_monitor) v(inp_bottom) v(out_bottom) v(inp_middle) v(out_middle) v(inp_top) v(out_top) v(xbottom.source) v(xmiddle.source) v(xtop.source)
 tran 5n $&t_end 0 20n
 
 * control edges
@@ -107,6 +107,7 @@ let edge_times[2] = t_down
 let edge_times[3] = comp_fall
 let edge_times[4] = tail_fall
 let worst = 0
+let worst_current = 0
 
 foreach level bottom middle top
   let error = abs(v(out_$level) - v(inp_$level))
@@ -168,6 +169,18 @@ foreach level bottom middle top
   echo "mode_change_error_mv_{$level}_to_fast = $&fast_mv"
   echo "mode_change_error_mv_{$level}_to_low = $&low_mv"
   let worst = max(worst, max(reset_mv, max(fast_mv, low_mv)))
+
+  * input current, the drop across rin, from the pin change to the end
+  * Starting at the pin change leaves the start-up, the reset release and the first READY wait out.
+  let input_current = abs(v(x{$level}.source) - v(inp_$level))/1k
+  let current_peak = -1
+  meas tran current_peak max input_current from=$&t_up to=$&t_end
+  if current_peak < 0
+    echo "Error: no input current figure at $level"
+  end
+  let current_na = 1e9*current_peak
+  echo "input_current_{$level}_na = $&current_na"
+  let worst_current = max(worst_current, current_na)
 end
 
 * READY after each pin change, in clocks of 20 ns
@@ -176,5 +189,6 @@ let ready_low_clocks = (ready_low - t_down)/20n
 echo "ready_fast_clocks = $&ready_fast_clocks"
 echo "ready_low_clocks = $&ready_low_clocks"
 echo "mode_change_error_mv = $&worst"
+echo "input_current_max_na = $&worst_current"
 .endc
 .end
