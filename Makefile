@@ -80,6 +80,7 @@ crossings: all
 test: all
 	$(KLAYOUT_PYTHON) -m pytest tests -q
 	$(MAKE) --no-print-directory rules
+	$(MAKE) --no-print-directory symbol
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@failed=""; verdicts=""; \
 	for config in $(CONFIGS); do \

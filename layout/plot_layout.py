@@ -24,7 +24,7 @@ def main():
 
     # keep device and wiring layers only, so the plot stays small and readable
     shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (19, 0), (29, 0), (30, 25), (8, 25),
-             (36, 0), (67, 0), (126, 0), (67, 25)}
+             (36, 0), (50, 0), (67, 0), (126, 0), (134, 0), (67, 25), (50, 25), (134, 25)}
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current().dup()

@@ -1,6 +1,9 @@
 """Worst figure of every row in several sign-off runs, side by side, as an RST list-table.
 
-usage: worst_table.py TITLE=build/.../spec/table.md [TITLE=...]
+usage: worst_table.py [--keep FILE.rst] TITLE=build/.../spec/table.md [TITLE=...]
+
+--keep takes the columns of the first worst-figure table in FILE.rst, as this script wrote it
+earlier, and puts the new runs beside them, for runs whose spec tables are no longer at hand.
 """
 import sys
 from pathlib import Path
@@ -33,7 +36,36 @@ def figure(entry):
     return f"{text} ({where})"
 
 
+def read_kept(path):
+    """The columns of the first list-table under a 'Worst figure' heading: [(title, {row: figure text})]."""
+    lines = Path(path).read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("Worst figure")), None)
+    if start is None:
+        raise SystemExit(f"{path}: no worst-figure table")
+    rows, inside = [], False
+    for line in lines[start:]:
+        if line.startswith(".. list-table::"):
+            inside = True
+        elif inside and line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif inside and line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+        elif inside and rows and line and not line.startswith(" "):
+            break
+    if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
+        raise SystemExit(f"{path}: the worst-figure table has rows of unequal length")
+    titles = rows[0][2:]
+    limits = {row[0]: row[1] for row in rows[1:]}
+    return limits, [(title, {row[0]: row[2 + index] for row in rows[1:]}) for index, title in enumerate(titles)]
+
+
 def main(arguments):
+    kept_limits, kept = {}, []
+    if arguments[:1] == ["--keep"]:
+        if len(arguments) < 2:
+            raise SystemExit(__doc__)
+        kept_limits, kept = read_kept(arguments[1])
+        arguments = arguments[2:]
     runs = []
     for argument in arguments:
         title, _, path = argument.partition("=")
@@ -41,7 +73,7 @@ def main(arguments):
             raise SystemExit(__doc__)
         runs.append((title, read_table(path)))
 
-    order = []
+    order = list(kept_limits)
     for _, rows in runs:
         order += [row for row in rows if row not in order]
 
@@ -50,15 +82,21 @@ def main(arguments):
     print()
     print("   * - Row")
     print("     - Limit")
-    for title, _ in runs:
+    for title, _ in kept + runs:
         print(f"     - {title}")
     for row in order:
-        limit = next(rows[row][0] for _, rows in runs if row in rows)
-        unit = next(rows[row][2] for _, rows in runs if row in rows)
-        if unit == "Hz":
-            limit = limit.replace("1000000", "1 MHz").replace("8000000", "8 MHz")
+        if row in kept_limits:
+            limit = kept_limits[row]
+        else:
+            limit = next(rows[row][0] for _, rows in runs if row in rows)
+            unit = next(rows[row][2] for _, rows in runs if row in rows)
+            if unit == "Hz":
+                limit = limit.replace("1000000", "1 MHz").replace("8000000", "8 MHz")
+            limit = f"{limit} {unit if unit != 'Hz' else ''}".rstrip()
         print(f"   * - {row}")
-        print(f"     - {limit} {unit if unit != 'Hz' else ''}".rstrip())
+        print(f"     - {limit}")
+        for _, figures in kept:
+            print(f"     - {figures.get(row, '(not in this run)')}")
         for _, rows in runs:
             print(f"     - {figure(rows.get(row))}")
 
