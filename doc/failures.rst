@@ -192,3 +192,23 @@ Two drawings at once broke the kit's PCell library
 -------------------------------------------------
 
 In the fault check the tail_segment build stopped with "the SG13_dev PCell library failed to load: No such file or directory: /tmp/bondpad_code_pre.py" while another block was being drawn. The kit's loader writes each preprocessed PCell module into the temporary folder under a fixed name and deletes it after the import, so two loads at the same time race on that file. Each drawing now points the loader at a temporary folder of its own, and the drawn GDS is unchanged (compared with KLayout's layout diff on the input core).
+
+CASP open between the input core and the Miller block
+-----------------------------------------------------
+
+The first assembled layout ended its CASP line in a TopMetal1 tab that stopped 0.6 um short of the Miller block's upper TopMetal1 strap, because the strap ends 4.52 um inside the block's right side, not at it. LVS (``signoff extract`` of the assembled configuration) reported 45 nets in the layout against 44 in the schematic, with casp unmatched. A trace of the GDS with KLayout's net extraction put the Miller block's CASP trunk on another net than the input core's NDP pin. The tab now overlaps the last 1.5 um of the strap and is as tall as it is, and LVS matches.
+
+Supply stacks over a whole net instead of its tap strip
+-------------------------------------------------------
+
+The assembly script first took the bounding box of the Metal1 shape under each block's VDD and VSS label as that block's tap strip. The shape is the whole supply net, so the first build drew Metal2 to Metal5 over most of the input core and the summing stage, and the kit's deck reported 421 V1.c1 errors. The script now takes the strip as wide as the metal is at the label's height and as tall as it is at the label's x.
+
+Supply lines of the output stage over the drop budget
+-----------------------------------------------------
+
+The output stage's first supply lines were 4 um of TopMetal2 with a single row of vias at each level, 1.40 Ohm to the VDD star and 1.75 Ohm to the VSS star. With 181 uA in the output stage at ff_hot in fast mode (``benches/block_currents.sp``, ``signoff sim ... --corner ff_hot --at fast=1`` with the blocks extracted, on the circuits of commit 80dd931), the output's VSS rail stood 266 uV above the bias block's and its VDD rail 205 uV below, against the 0.2 mV budget between the class-AB stacks in the bias block and the output pair. The lines are now 8 um of TopMetal2, with TopMetal1 and TopMetal2 4 um wide over the output's strips for twice the top vias, 0.93 and 1.10 Ohm, and the worst pair is 149 uV apart.
+
+Contacts crowded at the corners of the substrate ring
+-----------------------------------------------------
+
+The ring's four sides were first drawn as four ptap PCells that met at the corners, where the contacts of two sides stood 0.11 um apart and the kit's deck reported 28 Cnt.b errors. The side taps now stop 0.5 um short of the top and bottom ones, and Metal1 runs on through the corners.

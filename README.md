@@ -53,7 +53,26 @@ The nMOS pair's drains fold into a pMOS mirror at the top and the pMOS pair's dr
 
 ## Layout
 
-Every block is drawn in KLayout by its own script in `layout/` from the kit's device PCells, one PCell at a time with explicit wiring, on the primitives of `layout/drawing.py`. Every port is labelled on metal in the block's top cell, substrate ties lie within LU.b reach of every N+ area, and each pMOS sits in an n-well tied as its schematic says. Every row of the specification simulates the six extractions (capacitance only) in place of the schematics. The top level still carries its estimated wire loads between the blocks, since the blocks are not assembled yet.
+Every block is drawn in KLayout by its own script in `layout/` from the kit's device PCells, one PCell at a time with explicit wiring, on the primitives of `layout/drawing.py`. Every port is labelled on metal in the block's top cell, substrate ties lie within LU.b reach of every N+ area, and each pMOS sits in an n-well tied as its schematic says. `layout/bauxite_span.py` then assembles the six block layouts into the buffer, and every deck that instantiates the top simulates the assembled buffer's extraction (capacitance only), the wires between the blocks included.
+
+### The assembled buffer
+
+![assembled buffer](doc/bauxite_span_layout.png)
+
+The assembly is 294.20 x 242.33 um (71,293 um2) with its substrate ring and pins. The bias block fills the left column. The input core sits under the Miller capacitors and the summing stage under the output stage, so the signal runs left to right and OUT leaves on the right, while INP, INN, IREF, TAIL_FAST and COMP_FAST come in on the left over the bias block. The mode block sits left of the Miller block, beside its switch controls. The blocks are placed as cells, and the top level's nets are a list of straight segments in the script: Metal4 horizontal and Metal5 vertical, with a via3 down to each block's Metal3 trunk. Nothing of the top level runs over the Miller block, whose plates use Metal5 and TopMetal1. CASP and CASN reach the Miller block's TopMetal1 straps, CASN straight up from the channel under it and CASP round its right side. INP and INN stay on the left, over the bias block, away from OUT, GP and GN on the right.
+
+Each block's supply rail (its tap strip, or the bias block's Metal3 trunks) has a line of its own on TopMetal1 and TopMetal2 to one star point per supply, the VDD star over the Miller block and the VSS star under the gap between the input core and the summing stage, where the VDD and VSS pins are. So no line between a bias master and its slave carries another block's current, and the output stage returns its current on its own lines. The bias block's masters' source trunk (VSSM) joins the bias block's VSS line at the block, since the reference diode and the masters it copies sit on that trunk together. The mode block and the Miller block's switches, which draw only leakage and edges, join the bias VSS line. The script writes the resistance of every line from the drawn widths and via counts into `build/gds/bauxite_span_feeders.txt`, and the design review sets the drops from them. A ring of substrate ties around the whole is joined to the bias VSS line at one place.
+
+The views for integration are built by `make` into `build/`: the GDS, the LEF abstract (`build/lef/bauxite_span.lef`, written by `layout/write_lef.py` with each pin on its own net's metal and an obstruction over all other metal), and the xschem symbol `analog/bauxite_span.sym`, whose netlist call follows the port order of `analog/bauxite_span.spice`. `make symbol` netlists a small schematic that uses the symbol (`tests/cases/bauxite_span_use.sch`) with xschem and checks the call against the `.subckt` line; `make test` runs it. The signoff configuration `signoff/bauxite_span_assembled.toml` holds the assembled buffer alone with DRC, LVS, extraction, the LEF check and the follower's row at the four corners.
+
+| Pin | Metal | Side |
+|---|---|---|
+| INP, INN, IREF, TAIL_FAST, COMP_FAST | Metal4 | left |
+| OUT | Metal4, 2 um wide | right |
+| VDD | TopMetal2 | star pad over the Miller block |
+| VSS | TopMetal2 | star pad at the bottom edge |
+
+### The blocks
 
 | Block | Script | Size (um) | Area (um2) | Drawn as |
 |---|---|---|---|---|
@@ -115,7 +134,9 @@ More targets, outside CI:
 
 ```
 make rules            # LU.b tie distance and wide-line spacing on every drawn block (also part of make test)
-make layout-plot      # redraws each block's PNG in doc/ from its GDS
+make layout-plot      # redraws each block's PNG in doc/ from its GDS, the assembled buffer's too
+make lef              # LEF abstracts of every drawn block into build/lef/
+make symbol           # netlists the symbol's test schematic with xschem and checks the port order
 make crossings        # each block's bench once at every crossing of the ranges; writes doc/crossings.rst
 make records          # gm, noise, rejection, swing, step and supply benches at the four corners, both modes; writes doc/records/
 make plots            # the datasheet's PNGs in doc/ from signoff sim runs at tt
@@ -139,6 +160,7 @@ make flow             # the sequencer through the kit's OpenROAD flow into build
 | OpenVAF | machine image, on PATH | compiles the Verilog-A model |
 | Icarus Verilog 13 | `/usr/local/bin` | the sequencer's testbench, reset test and mode change deck |
 | OpenROAD-flow-scripts, OpenROAD, Yosys | machine image, `$FLOW_HOME` (`/opt/orfs/flow`) | the sequencer's flow on the ihp-sg13g2 platform |
+| xschem 3.4.7 | `/usr/local/bin` | netlists the symbol's test schematic (`make symbol`) |
 | KLayout Python module 0.30.12, pytest 8.3.4, matplotlib 3.11.2 | PyPI, into `build/venv` | layout script, rule script, unit tests, datasheet plots |
 
 signoff is a tool the project needs and does not come from Debian, so CI stops if it is missing; so do the other tools of the machine image above. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI passes, but no release is cut while a row stands there.
@@ -203,16 +225,16 @@ The stretch row for gm variation is missed (10.6 % against 8 %). The six blocks 
 
 | Path | Contents |
 |---|---|
-| `analog/` | block subcircuits and the top |
+| `analog/` | block subcircuits, the top and its xschem symbol (`bauxite_span.sym`) |
 | `benches/` | ngspice testbenches, and `sequencer.py`, the command that runs the sequencer's testbench and reset test |
 | `model/` | `bauxite_span.va`, the Verilog-A model; `fit.py`, the model bench; `decks/`, its block fixtures; `records.py`, the long records and the fault record |
 | `rtl/` | `bauxite_sequencer.sv`, the mode sequencer |
 | `tb/` | the sequencer's self-checking testbench with its behavioural stand-in of the buffer, and its reset test |
 | `flow/` | `run_flow.py` with the flow's settings and SDC, for the kit's OpenROAD flow |
-| `layout/` | one script a block (`bauxite_input.py`, `bauxite_summing.py`, `bauxite_output.py`, `bauxite_miller.py`, `bauxite_bias.py`, `bauxite_mode.py`) that draws it in KLayout, on the primitives of `drawing.py`; `rules.py`, which measures LU.b and wide-line spacing; `plot_layout.py`, which draws the PNGs |
-| `signoff/` | signoff configurations (the buffer and each drawn block), the copy of the locked limits, the pending list; `crossings/` holds the crossings configuration |
-| `tests/` | pytest tests of the rule script, the measurement code and the flow script's log readers; `cases/` holds their inputs, written by us; `faults/` holds the planted faults |
+| `layout/` | one script a block (`bauxite_input.py`, `bauxite_summing.py`, `bauxite_output.py`, `bauxite_miller.py`, `bauxite_bias.py`, `bauxite_mode.py`) that draws it in KLayout, on the primitives of `drawing.py`; `bauxite_span.py`, which assembles them into the buffer; `write_lef.py`, which writes a LEF abstract from a GDS; `rules.py`, which measures LU.b and wide-line spacing; `plot_layout.py`, which draws the PNGs |
+| `signoff/` | signoff configurations (the buffer's rows, the assembled buffer and each drawn block), the copy of the locked limits, the pending list; `crossings/` holds the crossings configuration |
+| `tests/` | pytest tests of the rule script, the LEF writer, the measurement code and the flow script's log readers; `cases/` holds their inputs and the symbol's test schematic, written by us; `faults/` holds the planted faults |
 | `doc/` | datasheet, design review, failure notes, the crossings table, the PNG plots; `records/` holds the generated records, and `records/attempts/` the attempt records of the out-of-reach rows, typed from the design failure notes |
-| `tools/` | `bauxite_measure/`, the gm and offset measurement code; `bench_times.py`; `crossings.py`; `records.py` and `plot_datasheet.py` for the datasheet; `settling_record.py` for the mode change record; `worst_table.py`, which sets the worst figures of several sign-off runs side by side for the design review |
+| `tools/` | `bauxite_measure/`, the gm and offset measurement code; `bench_times.py`; `crossings.py`; `records.py` and `plot_datasheet.py` for the datasheet; `settling_record.py` for the mode change record; `worst_table.py`, which sets the worst figures of several sign-off runs side by side for the design review; `check_symbol.py`, the symbol check |
 | `requirements.txt` | the Python packages of `build/venv` |
 | `.ci/run` | the CI script |
