@@ -360,60 +360,51 @@ def supplies(top, core):
     via_array(core, VIAS[TOPMETAL1][0], 129.5, 185.7, 130.5, 187.0, size=0.9, space=1.06, margin=0)
     core.box(TOPMETAL2, 128.5, 218.0, vdd_star[0], 222.0)
 
-    # input core: tap strips under TopMetal1 lines; VDD up over the Miller block to the star
-    x0, y0, x1, y1 = rail("bauxite_input", "VDD")
-    middle = (y0 + y1) / 2
-    input_vdd = feeder("input VDD")
-    input_vdd.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.0, x1, middle + 1.0)})
-    input_vdd.line(TOPMETAL1, x0, middle - 1.0, 172.0, middle + 1.0)
-    core.box(TOPMETAL2, x0, middle - 1.0, x1, middle + 1.0)
-    input_vdd.vias(TOPMETAL1, (x0, middle - 1.0, x1, middle + 1.0))
-    input_vdd.line(TOPMETAL2, 170.0, middle - 1.0, 174.0, vdd_star[1])
+    def strip(name, block, net, half):
+        """A block's tap strip stacked up to a TopMetal1 band 2 * half tall over it: (feeder, x0, x1, band)."""
+        x0, y0, x1, y1 = rail(block, net)
+        middle = (y0 + y1) / 2
+        one = feeder(name)
+        one.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - half, x1, middle + half)})
+        return one, x0, x1, (middle - half, middle + half)
 
-    x0, y0, x1, y1 = rail("bauxite_input", "VSS")
-    middle = (y0 + y1) / 2
-    input_vss = feeder("input VSS")
-    input_vss.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.0, x1, middle + 1.0)})
-    input_vss.line(TOPMETAL1, x0, middle - 1.0, vss_star[0] + 7.5, middle + 1.0)
-    input_vss.vias(TOPMETAL1, (vss_star[0], middle - 1.0, vss_star[0] + 7.5, middle + 1.0))
+    # input core: VDD up over the Miller block to the star, VSS along the bottom
+    input_vdd, x0, x1, (low, high) = strip("input VDD", "bauxite_input", "VDD", 1.0)
+    input_vdd.line(TOPMETAL1, x0, low, 172.0, high)
+    core.box(TOPMETAL2, x0, low, x1, high)
+    input_vdd.vias(TOPMETAL1, (x0, low, x1, high))
+    input_vdd.line(TOPMETAL2, 170.0, low, 174.0, vdd_star[1])
+
+    input_vss, x0, x1, (low, high) = strip("input VSS", "bauxite_input", "VSS", 1.0)
+    input_vss.line(TOPMETAL1, x0, low, vss_star[0] + 7.5, high)
+    input_vss.vias(TOPMETAL1, (vss_star[0], low, vss_star[0] + 7.5, high))
 
     # summing stage
-    x0, y0, x1, y1 = rail("bauxite_summing", "VSS")
-    middle = (y0 + y1) / 2
-    summing_vss = feeder("summing VSS")
-    summing_vss.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.0, x1, middle + 1.0)})
-    summing_vss.line(TOPMETAL1, vss_star[2] - 7.5, middle - 1.0, x1, middle + 1.0)
-    summing_vss.vias(TOPMETAL1, (vss_star[2] - 7.5, middle - 1.0, vss_star[2], middle + 1.0))
+    summing_vss, x0, x1, (low, high) = strip("summing VSS", "bauxite_summing", "VSS", 1.0)
+    summing_vss.line(TOPMETAL1, vss_star[2] - 7.5, low, x1, high)
+    summing_vss.vias(TOPMETAL1, (vss_star[2] - 7.5, low, vss_star[2], high))
 
-    x0, y0, x1, y1 = rail("bauxite_summing", "VDD")
-    middle = (y0 + y1) / 2
-    summing_vdd = feeder("summing VDD")
-    summing_vdd.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 1.5, x1, middle + 1.5)})
-    summing_vdd.line(TOPMETAL1, x0, middle - 1.5, x1, middle + 1.5)
-    core.box(TOPMETAL2, x0, middle - 1.5, 251.0, middle + 1.5)
-    summing_vdd.vias(TOPMETAL1, (x0, middle - 1.5, 251.0, middle + 1.5))
-    summing_vdd.line(TOPMETAL2, 229.0, middle - 1.5, 233.0, 218.0)
+    summing_vdd, x0, x1, (low, high) = strip("summing VDD", "bauxite_summing", "VDD", 1.5)
+    summing_vdd.line(TOPMETAL1, x0, low, x1, high)
+    core.box(TOPMETAL2, x0, low, 251.0, high)
+    summing_vdd.vias(TOPMETAL1, (x0, low, 251.0, high))
+    summing_vdd.line(TOPMETAL2, 229.0, low, 233.0, 218.0)
     summing_vdd.line(TOPMETAL2, vdd_star[2], 214.0, 233.0, 218.0)
 
-    # output stage: its own lines to both stars, wide for the output current
-    x0, y0, x1, y1 = rail("bauxite_output", "VDD")
-    middle = (y0 + y1) / 2
-    output_vdd = feeder("output VDD")
-    output_vdd.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 2.0, x1, middle + 2.0)})
-    output_vdd.line(TOPMETAL1, x0, middle - 2.0, x1, middle + 2.0)
-    core.box(TOPMETAL2, x0, middle - 2.0, x1, middle + 2.0)
-    output_vdd.vias(TOPMETAL1, (x0, middle - 2.0, x1, middle + 2.0))
-    output_vdd.line(TOPMETAL2, 253.0, middle - 2.0, 261.0, 232.0)
+    # output stage: its own lines to both stars, wide for the output current, with TopMetal2 over the
+    # whole strip for its vias
+    output = {}
+    for net in ("VDD", "VSS"):
+        one, x0, x1, (low, high) = strip(f"output {net}", "bauxite_output", net, 2.0)
+        one.line(TOPMETAL1, x0, low, x1, high)
+        core.box(TOPMETAL2, x0, low, x1, high)
+        one.vias(TOPMETAL1, (x0, low, x1, high))
+        output[net] = one, low, high
+    output_vdd, low, _ = output["VDD"]
+    output_vdd.line(TOPMETAL2, 253.0, low, 261.0, 232.0)
     output_vdd.line(TOPMETAL2, vdd_star[2], 224.0, 261.0, 232.0)
-
-    x0, y0, x1, y1 = rail("bauxite_output", "VSS")
-    middle = (y0 + y1) / 2
-    output_vss = feeder("output VSS")
-    output_vss.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - 2.0, x1, middle + 2.0)})
-    output_vss.line(TOPMETAL1, x0, middle - 2.0, x1, middle + 2.0)
-    core.box(TOPMETAL2, x0, middle - 2.0, x1, middle + 2.0)
-    output_vss.vias(TOPMETAL1, (x0, middle - 2.0, x1, middle + 2.0))
-    output_vss.line(TOPMETAL2, 253.0, -6.0, 261.0, middle + 2.0)
+    output_vss, _, high = output["VSS"]
+    output_vss.line(TOPMETAL2, 253.0, -6.0, 261.0, high)
     output_vss.line(TOPMETAL2, vss_star[2], -6.0, 261.0, 2.0)
 
     # substrate ring, tied to the bias VSS line at one place

@@ -167,32 +167,32 @@ signoff is a tool the project needs and does not come from Debian, so CI stops i
 
 ## Results
 
-Figures from the sign-off run of commit e089054 (`signoff run signoff/bauxite_span.toml -j 8` on this machine), in which every block is simulated from its extracted layout, capacitance only, and the top level from its schematic with its estimated wire loads between the blocks. The final CI run in a fresh clone with an empty HOME (below) gives the same spec table. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners, and signoff's fault check caught every planted fault: tail_segment by idd_fast (338.1 uA against 300 at tt), miller_half by ugb_fast (6.07 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration, and the design review (`doc/design_review.rst`) sets every row's worst figure on the schematic, with the core extracted and with every block extracted side by side.
+Figures from the sign-off run of commit ae56cb7 (`signoff run signoff/bauxite_span.toml` in a fresh clone on this machine), in which every bench that instantiates the top simulates the assembled buffer's extracted layout, capacitance only, the wires between the blocks included. The last column is the worst of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Every locked row is met at all four corners, and signoff's fault check caught every planted fault: tail_segment by idd_fast (338.1 uA against 300 at tt), miller_half by ugb_fast (6.07 MHz against 8 at ss_hot), low_mode_order by the sequencer bench (316 failures) and trunk_pitch by the rule script, which exits with 'wide-line spacing violated'. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum with the crossings, the margins, and the figures for integration, and the design review (`doc/design_review.rst`) sets every row's worst figure on the schematic, with the core extracted, with every block extracted and with the assembled buffer extracted side by side.
 
 | Row | Specification | Low mode | Fast mode | Worst corner |
 |---|---|---|---|---|
 | gm_variation (low mode) | at most 20 % | 4.9 % | | 10.6 % at ff_hot |
-| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.678 mV | tt only |
-| offset_shift (fast mode, worst of 40) | at most 4 mV | | 1.68 mV | tt only |
+| offset_sigma (fast mode, 40 seeds) | at most 1.5 mV | | 0.671 mV | tt only |
+| offset_shift (fast mode, worst of 40) | at most 4 mV | | 1.92 mV | tt only |
 | dc_gain | at least 70 dB | 79.7 dB | 79.3 dB | 71.5 dB at ff_hot, fast mode |
 | ugb_low, ugb_fast | 1 MHz, 8 MHz | 1.87 MHz | 12.7 MHz | 1.32 and 8.76 MHz at ss_hot |
-| phase_margin | at least 55 deg | 76.3 deg | 64.2 deg | 62.0 deg at ff_hot, fast mode |
-| gain_margin | at least 10 dB | 14.1 dB | 12.4 dB | 10.9 dB at ss_cold, fast mode |
+| phase_margin | at least 55 deg | 76.5 deg | 64.4 deg | 62.1 deg at ff_hot, fast mode |
+| gain_margin | at least 10 dB | 14.5 dB | 12.6 dB | 11.2 dB at ss_cold, fast mode |
 | idd_low, idd_fast | 40 uA, 300 uA | 26.9 uA | 277.2 uA | tt only |
 | function_typical, function_corners | at most 5 mV | 0.73 mV | 0.47 mV | 2.26 mV at ff_hot, low mode |
-| step_overshoot | at most 25 % | 0.2 % | 4.0 % | 5.2 % at ff_hot, fast mode |
-| startup | at most 50 us | 0 us | 0 us | 1.065 us at ss_hot and ff_hot, low mode |
-| model_gbw_low, model_gbw_fast | at most 15 % | 3.1 % | 5.0 % | 4.8 % and 9.5 % at ff_hot |
+| step_overshoot | at most 25 % | 0.2 % | 4.1 % | 5.0 % at ff_hot, fast mode |
+| startup | at most 50 us | 0 us | 0 us | 1.065 us at ss_hot, low mode |
+| model_gbw_low, model_gbw_fast | at most 15 % | 3.2 % | 5.1 % | 4.8 % and 9.6 % at ff_hot |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0 | 0 | Icarus, no corner |
 | sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.126 ns | 0 | the flow's slow and fast corners, 5 % derate |
-| mode_change_settling (project row) | at most 5 mV | 0.74 mV | | 2.19 mV at ff_hot |
-| offset_sigma_low, offset_shift_low (project rows, 40 seeds) | 1.5 mV, 4 mV | 1.096 mV, 1.52 mV | | tt only |
+| mode_change_settling (project row) | at most 5 mV | 0.74 mV | | 2.20 mV at ff_hot |
+| offset_sigma_low, offset_shift_low (project rows, 40 seeds) | 1.5 mV, 4 mV | 1.057 mV, 2.01 mV | | tt only |
 | headroom_p, headroom_n (project rows) | at least 25 mV | 203, 265 mV | 134, 169 mV | 39.0 and 83.8 mV at ss_cold, fast mode |
 | pair_rail_p, pair_rail_n (project rows) | at least 0 mV | 145, 53 mV | 195, 109 mV | 21.1 mV at ff_hot; nMOS -59.3 mV at ff_hot, low mode, out of reach |
 | gm_variation_ff_low, dc_gain_ff_low (project rows, ff, 1.08 V, 105 C) | 20 %, 70 dB | 15.7 %, 70.6 dB | 70.2 dB | ff_hot at 1.08 V only |
 | pair_rail_p_ff_low, pair_rail_n_ff_low (project rows) | at least 0 mV | -8.2, -75.3 mV | 49.9, -12.8 mV | ff_hot at 1.08 V only, out of reach |
 
-The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.678 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.126 ns), the gain margin at ss_cold in fast mode (0.88 dB, 1.3 dB less than on the schematic, taken by the summing stage's and the output side's wiring) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV).
+The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.671 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.126 ns), the gain margin at ss_cold in fast mode (1.2 dB) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
 Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 5368c3e (every block extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 59.9 deg (ff, 1.32 V, 0 C), gain margin at least 11.3 dB, tracking at most 2.05 mV, overshoot at most 7.5 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
@@ -217,9 +217,10 @@ The final CI run, `.ci/run` of commit 15ad3fe in a fresh clone with an empty HOM
 Every row that is not met has a line in `signoff/pending` with its reason, and signoff still runs and prints those items. Every part of the specification is built. What stands there:
 
 - pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low are out of reach in this architecture and may stand at a release, printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff the long-channel nMOS threshold is near 0.1 V, so a weak-inversion V_GS cannot cover 4 UT as well. The nMOS pair is 24.7 mV short of 4 UT at ss_hot, 59.3 mV at ff_hot and 75.3 mV at ff, 1.08 V, 105 C in low mode (12.8 mV there in fast mode), and the pMOS pair 8.2 mV short at VCM = 0 at ff, 1.08 V, 105 C in low mode. The input stage then runs with a little drain conductance on the conducting pair at the rail end, and gm variation, which these rows protect, meets its row everywhere (10.6 % at the locked corners, 15.7 % at ff, 1.08 V, 105 C). The three attempts of each row are recorded in `doc/records/attempts/`.
-- tie_distance and wide_line_spacing on the drawn core: signoff refuses the rule script as a command bench, so `make rules` stands in for every drawn block, and it is met.
+- tie_distance and wide_line_spacing on the drawn core: signoff refuses the rule script as a command bench, so `make rules` stands in for every drawn block and the assembled buffer, and it is met.
+- The assembled buffer's area, 71,293 um2, is twice the plan's budget of 0.035 mm2 (a goal of the assembled buffer's configuration). The six blocks alone add up to 56,725 um2, and the bias block, 26,279 um2 of it, is where the layout has to gain. Redrawing the blocks smaller has not been tried.
 
-The stretch row for gm variation is missed (10.6 % against 8 %). The six blocks add up to 0.057 mm2, above the 0.035 mm2 that the plan aims at for the assembled buffer; the bias block, 26,279 um2 of it, is where the assembly has to gain.
+The stretch row for gm variation is missed (10.6 % against 8 %). No RC extraction of the assembled buffer was run; the supply-line drops are bounded by the table in the design review instead.
 
 ## Repository layout
 
