@@ -10,8 +10,8 @@ BAUXITE-SPAN mode changes driven by the sequencer RTL, follower error from each 
 
 * timeline
 .param t_release = 0.2u
-* Each change leaves READY about 1.7 us before the next pin change with the sequencer's
-* own counts, more than twice the longest settling in the record.
+* Each change leaves READY about 1.6 us before the next pin change with the sequencer's
+* own counts, more than the longest settling in the record.
 .param t_up = 2u
 .param phase_fast = {record > 0 ? (2*record_count + 60)*20n : 3u}
 .param phase_low = {record > 0 ? (2*record_count + 60)*20n : 4u}
