@@ -29,7 +29,7 @@ Block diagram
        INP  INN              +-------------| miller |<-+
                                            +--------+
 
-The analog blocks are hand-written SPICE subcircuits in ``analog/``; every block is drawn in KLayout, and the locked and project rows below simulate the six extracted layouts (capacitance only), with the top level's estimated wire loads between the blocks until they are assembled. The sequencer is synthesisable SystemVerilog (``rtl/bauxite_sequencer.sv``).
+The analog blocks are hand-written SPICE subcircuits in ``analog/``. Every block is drawn in KLayout and the six are assembled into one layout, and every figure below that comes from a transistor bench of the whole buffer simulates the assembled buffer's extraction (capacitance only), the wires between the blocks included. The sequencer is synthesisable SystemVerilog (``rtl/bauxite_sequencer.sv``).
 
 Pins
 ----
@@ -60,7 +60,7 @@ Pins
      - VSS to VDD
    * - OUT
      - analog output
-     - within 2.8 mV of each rail with the 100 kOhm load at tt (swing record)
+     - within 2.8 mV of each rail with the 100 kOhm load at tt (swing record, assembled buffer extracted)
      - load 10 pF and 100 kOhm to mid-supply, as specified; other loads are not characterised
    * - IREF
      - current input
@@ -123,12 +123,12 @@ Operating conditions
 Mode change
 -----------
 
-The sequencer always passes through the state with fast tails and low-mode capacitors, which is stable because it has the larger Miller capacitance with the larger current. Going to fast mode it raises TAIL_FAST, waits 35 clocks (700 ns), raises COMP_FAST and waits 25 clocks (500 ns) before READY. Going to low mode it lowers COMP_FAST, waits 25 clocks, lowers TAIL_FAST and waits 85 clocks (1.7 us) before READY. With the two-flop synchroniser, READY rises 64 clocks (1.28 us) after the pin goes high and 114 clocks (2.28 us) after it goes low. After reset READY waits at least 2500 clocks (50 us), also when the pin changes meanwhile. The counts are twice the worst settling time at the four locked corners in the settling record (``doc/records/mode_change_settling.txt``), and the transistor mode change deck holds the follower within 5 mV of its input from every rise of READY.
+The sequencer always passes through the state with fast tails and low-mode capacitors, which is stable because it has the larger Miller capacitance with the larger current. Going to fast mode it raises TAIL_FAST, waits 35 clocks (700 ns), raises COMP_FAST and waits 25 clocks (500 ns) before READY. Going to low mode it lowers COMP_FAST, waits 25 clocks, lowers TAIL_FAST and waits 85 clocks (1.7 us) before READY. With the two-flop synchroniser, READY rises 64 clocks (1.28 us) after the pin goes high and 114 clocks (2.28 us) after it goes low. After reset READY waits at least 2500 clocks (50 us), also when the pin changes meanwhile. The counts were set at twice the worst settling time at the four locked corners in the settling record of commit bd8bdeb, made before the assembly with the input core extracted and the other blocks schematic. The settling record of the assembled buffer's extraction (``doc/records/mode_change_settling.txt``, the mode change deck at each locked corner with long counts, runs of commit 5c923c2, recorded in commit 8efd10c) has its worst settling to within 5 mV at 339 ns after TAIL_FAST rises (ss_hot) and 855 ns after it falls (ff_hot). The 35-clock lead is therefore 2.06 times the worst, and the 85-clock wait only 1.99 times, just under twice. After the edges of COMP_FAST the output stays within 3.7 mV of its input. While READY is low the output leaves its input by up to 114.6 mV after TAIL_FAST rises (tt, input at 0.1 V) and 22.2 mV after it falls (ff_hot, input at 0.1 V). With the sequencer's own counts the mode change deck holds the follower within 2.20 mV of its input from every rise of READY (sign-off run below, project rows).
 
 Figures
 -------
 
-Unless a row says otherwise, each figure comes from the sign-off run of commit e089054 (``signoff run signoff/bauxite_span.toml`` on every block's extraction, capacitance only, with the top level's estimated wire loads between the blocks). Minimum and maximum are taken over the four locked corners and, where the crossings run covers the bench, over the eight crossings of the ranges as well (``make crossings`` on commit 5368c3e, which has the same circuits; ``doc/crossings.rst``). The offset in both modes is over the same 40 seeds at tt. Typical is tt. The margin is the distance from the worst value to the specification's limit.
+Unless a row says otherwise, each figure comes from the sign-off run of commit ae56cb7 (``signoff run signoff/bauxite_span.toml`` in a fresh clone on this machine), in which every bench that instantiates the top simulates the assembled buffer's extraction (capacitance only), the wires between the blocks included. Minimum and maximum are taken over the four locked corners and, where the crossings run covers the bench, over the eight crossings of the ranges as well (``make crossings`` on commit 8efd10c, which has the circuits of the sign-off run, on the same extraction of the assembled buffer; ``doc/crossings.rst`` as committed in a9b3ca9). The offset in both modes is over the same 40 seeds at tt. Typical is tt. The margin is the distance from the worst value to the specification's limit.
 
 .. list-table:: Locked rows
    :header-rows: 1
@@ -145,44 +145,44 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit e
      - low
      - 4.89
      - 4.90
-     - 15.70 (ff, 1.08 V, 105 C)
+     - 15.69 (ff, 1.08 V, 105 C)
      - at most 20
-     - 4.30 (9.42 at the locked corners, ff_hot)
+     - 4.31 (9.43 at the locked corners, ff_hot)
    * - Offset sigma at mid-supply, 40 seeds (mV)
      - fast
      -
-     - 0.678
+     - 0.671
      -
      - at most 1.5 (stretch 0.8)
-     - 0.822 (stretch met by 0.122)
+     - 0.829 (stretch met by 0.129)
    * - Offset sigma at mid-supply, 40 seeds (mV), project row
      - low
      -
-     - 1.096
+     - 1.057
      -
      - at most 1.5
-     - 0.404
+     - 0.443
    * - Offset shift, 0.1 V to VDD - 0.1 V, worst of 40 seeds (mV)
      - fast
      -
      -
-     - 1.68
+     - 1.92
      - at most 4
-     - 2.32
+     - 2.08
    * - Offset shift, same, project row (mV)
      - low
      -
      -
-     - 1.52
+     - 2.01
      - at most 4
-     - 2.48
+     - 1.99
    * - Open-loop DC gain at VDD/2 (dB)
      - low
      - 70.57 (ff, 1.08 V, 105 C)
      - 79.66
      - 81.71
      - at least 70
-     - 0.57
+     - 0.57 (2.52 at the locked corners, ff_hot)
    * - Open-loop DC gain at VDD/2 (dB)
      - fast
      - 70.17 (ff, 1.08 V, 105 C)
@@ -200,38 +200,38 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit e
    * - Unity-gain bandwidth, same (MHz)
      - fast
      - 8.76 (ss_hot)
-     - 12.67
-     - 16.09
+     - 12.66
+     - 16.07
      - at least 8
      - 0.76
    * - Phase margin, worst of the three common modes (deg)
      - low
-     - 72.8
-     - 76.3
-     - 78.8
+     - 73.0 (ff, 1.08 V, 105 C)
+     - 76.5
+     - 79.0
      - at least 55
-     - 17.8
+     - 18.0
    * - Phase margin, same (deg)
      - fast
-     - 59.9 (ff, 1.32 V, 0 C)
-     - 64.2
-     - 68.9
+     - 60.0 (ff, 1.32 V, 0 C)
+     - 64.4
+     - 69.0
      - at least 55
-     - 4.9 (7.0 at the locked corners, ff_hot)
+     - 5.0 (7.1 at the locked corners, ff_hot)
    * - Gain margin, same (dB)
      - low
-     - 13.09
-     - 14.07
-     - 15.11
+     - 13.42 (ff, 1.32 V, 0 C)
+     - 14.46
+     - 15.44
      - at least 10
-     - 3.09
+     - 3.42
    * - Gain margin, same (dB)
      - fast
-     - 10.88 (ss_cold)
-     - 12.44
-     - 13.19
+     - 11.20 (ss_cold)
+     - 12.64
+     - 13.41
      - at least 10
-     - 0.88
+     - 1.20
    * - Quiescent supply current, output at VDD/2 (uA)
      - low
      - 24.3 (fs, 1.08 V, 0 C)
@@ -241,7 +241,7 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit e
      - 13.1 at tt
    * - Quiescent supply current, same (uA)
      - fast
-     - 222.5 (ss_cold)
+     - 222.4 (ss_cold)
      - 277.2
      - 329.9 (ff_hot)
      - at most 300, at tt
@@ -262,39 +262,39 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit e
      - 3.40
    * - Overshoot on 20 mV steps (%)
      - low
-     - 0.14
+     - 0.13
      - 0.19
-     - 0.36
+     - 0.36 (ff, 1.08 V, 105 C)
      - at most 25
      - 24.6
    * - Overshoot on 20 mV steps (%)
      - fast
-     - 1.82
-     - 3.97
-     - 7.51 (ff, 1.32 V, 0 C)
+     - 1.89
+     - 4.13
+     - 7.32 (ff, 1.32 V, 0 C)
      - at most 25
-     - 17.5
+     - 17.7
    * - Power-up time to within 5 mV (us)
      - both
      - 0
      - 0
-     - 1.07 (ss_hot and ff_hot, low mode)
+     - 1.065 (ss_hot and ff_hot, low mode)
      - at most 50
      - 48.9
    * - Model GBW against the transistors (%)
      - low
-     - 1.64
-     - 3.07
-     - 4.80 (ff_hot)
+     - 1.47
+     - 3.18
+     - 4.85 (ff_hot)
      - at most 15
      - 10.2
    * - Model GBW against the transistors (%)
      - fast
-     - 3.47
-     - 4.99
-     - 9.54 (ff_hot)
+     - 3.61
+     - 5.09
+     - 9.58 (ff_hot)
      - at most 15
-     - 5.5
+     - 5.4
    * - Sequencer bench failures, unknown outputs after reset
      -
      -
@@ -317,7 +317,7 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit e
      - 0
      - met
 
-The supply current rows hold at typical only; the other corners and the crossings are shown for information. The minimum and maximum of the supply current come from the supply record (``doc/records/supply.txt``, with the core extracted and the other blocks' schematics) and the crossings run. With every block extracted the fast-mode figure at ff_hot is again 329.9 uA (``signoff sim`` of the supply bench at ff_hot on commit e089054).
+The supply current rows hold at typical only; the other corners and the crossings are shown for information. The sign-off run measures the supply current at tt only, so its minimum and maximum come from the supply record (``doc/records/supply.txt`` as committed in 5c923c2, on the assembled buffer's extraction) and the crossings run. In fast mode it reads 329.9 uA at ff_hot and 312.2 uA at ff, 1.32 V, 0 C, above the 300 uA that the row sets at tt.
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -334,9 +334,9 @@ The supply current rows hold at typical only; the other corners and the crossing
      - sequencer
      - 0.33
      - 0.74
-     - 2.19 (ff_hot)
+     - 2.20 (ff_hot)
      - at most 5
-     - 2.81
+     - 2.80
    * - pMOS tail V_SD above 4 UT at VDD/2 (mV)
      - fast
      - 39.0 (ss_cold)
@@ -357,7 +357,7 @@ The supply current rows hold at typical only; the other corners and the crossing
      - 145.0
      - 198.2
      - at least 0
-     - missed at the crossing, out of reach
+     - missed at the ff and sf crossings at 1.08 V, 105 C, out of reach
    * - nMOS pair V_DS above 4 UT at VCM = VDD (mV)
      - low
      - -75.3 (ff, 1.08 V, 105 C)
@@ -366,12 +366,12 @@ The supply current rows hold at typical only; the other corners and the crossing
      - at least 0
      - missed at ss_hot, ff_hot and the hot 1.08 V crossings, out of reach
 
-The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out of reach in this architecture, after three recorded attempts each (``doc/records/attempts/``, from the design failure notes), and stay on the project's pending list printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff, with the long-channel nMOS threshold near 0.1 V, a weak-inversion V_GS cannot also cover 4 UT. The nMOS pair is short of 4 UT by 24.7 mV at ss_hot, 59.3 mV at ff_hot and 75.3 mV at ff, 1.08 V, 105 C in low mode (12.8 mV there in fast mode, and 37.1 and 67.4 mV at sf and fs, 1.08 V, 105 C in low mode); the pMOS pair is 8.2 mV short at VCM = 0 at ff, 1.08 V, 105 C and 6.7 mV at sf, 1.08 V, 105 C in low mode. Near the rail the conducting pair then has some drain conductance, and gm variation, which these rows protect, meets its row at every corner and crossing (at most 15.7 %).
+The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out of reach in this architecture, after three recorded attempts each (``doc/records/attempts/``, from the design failure notes), and stay on the project's pending list printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff, with the long-channel nMOS threshold near 0.1 V, a weak-inversion V_GS cannot also cover 4 UT. The nMOS pair is short of 4 UT by 24.7 mV at ss_hot, 59.3 mV at ff_hot and 75.3 mV at ff, 1.08 V, 105 C in low mode (12.8 mV there in fast mode, and 37.1 and 67.4 mV at sf and fs, 1.08 V, 105 C in low mode, 1.3 mV at fs, 1.08 V, 105 C in fast mode). The pMOS pair is 8.2 mV short at VCM = 0 at ff, 1.08 V, 105 C and 6.7 mV at sf, 1.08 V, 105 C in low mode. Near the rail the conducting pair then has some drain conductance, and gm variation, which these rows protect, meets its row at every corner and crossing (at most 15.7 %).
 
 Figures for integration
 -----------------------
 
-These come from benches of their own, recorded by ``make records`` at the four locked corners (``doc/records/BENCH.txt``, on commit 5224f23, the gm record on c5ca66d; before the other blocks were drawn); the mode change times are the sequencer's counts; the specification sets no limit on them. In those records the input core is extracted and the other blocks are schematic, and they were not run again with every block extracted. The rows above moved by at most 1.3 dB of gain margin and 0.1 MHz of bandwidth between the two, which is the size of change to expect in these figures.
+These come from benches of their own, which ``make records`` ran at the four locked corners in both modes on the assembled buffer's extraction (``doc/records/BENCH.txt``, the circuits of commit ae56cb7, committed as 5c923c2). The input current during a mode change comes from the settling record's runs (the mode change deck with long counts at each locked corner, runs of commit 5c923c2, on the same extraction). The mode change times are the sequencer's counts. Typical is tt, and minimum and maximum are taken over the four locked corners. The specification sets no limit on these figures.
 
 .. list-table:: Figures for integration
    :header-rows: 1
@@ -385,87 +385,87 @@ These come from benches of their own, recorded by ``make records`` at the four l
      - Record
    * - Input-referred noise at 1 kHz (nV/rtHz), estimate
      - low
-     - 291.7
-     - 297.8
-     - 334.7 (ss_hot)
+     - 291.0
+     - 297.1
+     - 334.1 (ss_hot)
      - noise
    * - Input-referred noise at 1 kHz (nV/rtHz), estimate
      - fast
-     - 184.6
-     - 187.6
-     - 222.3 (ss_hot)
+     - 184.3
+     - 187.2
+     - 222.1 (ss_hot)
      - noise
    * - Input-referred noise at 10 kHz (nV/rtHz), estimate
      - low
-     - 104.5
-     - 107.6
-     - 124.8 (ss_hot)
+     - 104.3
+     - 107.4
+     - 124.6 (ss_hot)
      - noise
    * - Input-referred noise at 10 kHz (nV/rtHz), estimate
      - fast
-     - 60.3
-     - 61.4
-     - 73.3 (ss_hot)
+     - 60.2
+     - 61.3
+     - 73.2 (ss_hot)
      - noise
    * - Input noise, 10 Hz to 1 MHz (uV rms), estimate
      - low
-     - 62.7
-     - 65.5
-     - 82.4 (ss_hot)
+     - 62.4
+     - 65.1
+     - 81.7 (ss_hot)
      - noise
    * - Input noise, 10 Hz to 1 MHz (uV rms), estimate
      - fast
      - 25.5
      - 26.2
-     - 32.3 (ss_hot)
+     - 32.2 (ss_hot)
      - noise
    * - CMRR at 1 Hz (dB)
      - low
-     - 55.2 (ff_hot)
-     - 64.1
-     - 73.3
+     - 55.3 (ff_hot)
+     - 64.2
+     - 73.4
      - rejection
    * - CMRR at 1 Hz (dB)
      - fast
      - 49.5 (ff_hot)
-     - 67.9
-     - 67.9
+     - 68.8
+     - 68.8
      - rejection
    * - CMRR at 10 kHz (dB)
      - low
-     - 55.1 (ff_hot)
+     - 55.2 (ff_hot)
      - 63.1
-     - 68.2
+     - 68.1
      - rejection
    * - CMRR at 10 kHz (dB)
      - fast
      - 49.5 (ff_hot)
-     - 67.8
-     - 67.8
+     - 68.6
+     - 68.6
      - rejection
    * - PSRR from VDD at 1 Hz (dB)
      - low
      - 57.9 (ss_hot)
      - 64.7
-     - 91.5 (ff_hot, a null)
+     - 92.8 (ff_hot, a null)
      - rejection
    * - PSRR from VDD at 1 Hz (dB)
      - fast
      - 53.3 (ss_hot)
-     - 57.6
-     - 72.9
+     - 57.7
+     - 72.3
      - rejection
    * - PSRR from VDD at 10 kHz (dB)
      - low
-     - 49.2 (ss_hot)
-     - 52.6
-     - 54.1
+     - 49.4 (ss_hot)
+     - 52.8
+     - 54.2
      - rejection
    * - PSRR from VDD at 10 kHz (dB)
      - fast
      - 53.2 (ss_hot)
-     - 57.4
-     - 69.4
+     - 57.6
+     - 69.2
      - rejection
    * - Output swing with the load, distance from VSS (mV)
      - low
@@ -493,62 +493,62 @@ These come from benches of their own, recorded by ``make records`` at the four l
      - swing
    * - Slew rate, rising full-scale step (V/us)
      - low
-     - 0.51 (ss_cold)
-     - 0.61
+     - 0.50 (ss_cold)
+     - 0.60
      - 0.87
      - step
    * - Slew rate, falling full-scale step (V/us)
      - low
      - 0.76 (ss_cold)
      - 0.92
-     - 1.41
+     - 1.39
      - step
    * - Slew rate, rising full-scale step (V/us)
      - fast
-     - 3.75 (ss_cold)
-     - 5.23
-     - 6.17
+     - 3.80 (ss_cold)
+     - 5.29
+     - 6.22
      - step
    * - Slew rate, falling full-scale step (V/us)
      - fast
-     - 10.6 (ss_cold)
-     - 13.1
-     - 16.8
+     - 10.4 (ss_cold)
+     - 12.8
+     - 16.4
      - step
    * - Settling to 1 mV after the rising step (us)
      - low
      - 1.44
      - 1.82
-     - 1.92 (ss_cold)
+     - 1.93 (ss_cold)
      - step
    * - Settling to 1 mV after the falling step (us)
      - low
      - 0.93
-     - 1.21
-     - 1.30 (ss_hot)
+     - 1.22
+     - 1.31 (ss_hot)
      - step
    * - Settling to 1 mV after the rising step (us)
      - fast
-     - 0.237
-     - 0.246
-     - 0.276 (ff_hot)
+     - 0.251
+     - 0.251
+     - 0.284 (ff_hot)
      - step
    * - Settling to 1 mV after the falling step (us)
      - fast
-     - 0.116
-     - 0.125
-     - 0.148 (ff_hot)
+     - 0.121
+     - 0.137
+     - 0.160 (ff_hot)
      - step
    * - Idle supply current, output at VDD/2 (uA)
      - low
-     - 24.4 (ss_cold)
+     - 24.3 (ss_cold)
      - 26.9
      - 34.2 (ff_hot)
      - supply
    * - Idle supply current, output at VDD/2 (uA)
      - fast
-     - 222.5 (ss_cold)
-     - 277.3
+     - 222.4 (ss_cold)
+     - 277.2
      - 329.9 (ff_hot)
      - supply
    * - Input-stage gm variation, VCM 0 V to VDD (%)
@@ -557,6 +557,36 @@ These come from benches of their own, recorded by ``make records`` at the four l
      - 35.8
      - 38.2 (ff_hot)
      - gm
+   * - Input capacitance at VCM = 0.1 V, VDD/2 and VDD - 0.1 V (fF)
+     - low
+     - 734 (tt, 0.1 V)
+     - 843 (VDD/2)
+     - 898 (ff_hot, VDD - 0.1 V)
+     - input_cap
+   * - Input capacitance, same (fF)
+     - fast
+     - 741 (tt, 0.1 V)
+     - 1024 (VDD/2)
+     - 1028 (ff_hot, VDD/2)
+     - input_cap
+   * - Input capacitance at the rail ends, the larger of VCM = 0 V and VDD (fF)
+     - low
+     -
+     - 1666
+     - 1666 (tt)
+     - input_cap
+   * - Input capacitance at the rail ends, same (fF)
+     - fast
+     -
+     - 1709
+     - 1808 (ss_cold)
+     - input_cap
+   * - Peak input current during a mode change, worst of inputs at 0.1 V, VDD/2, VDD - 0.1 V (uA)
+     - both changes
+     - 2.68 (ss_hot)
+     - 4.23
+     - 4.67 (ss_cold, VDD/2)
+     - settling runs
    * - Mode change, pin to READY (us)
      - low to fast
      - 
@@ -572,19 +602,48 @@ These come from benches of their own, recorded by ``make records`` at the four l
 
 Noise is an estimate from ngspice's .noise on the sparse solver, because ngspice has no periodic noise analysis; the 1 kOhm source resistor is made noiseless in the deck, so the figures are the buffer's own. The kit's rhigh and rppd resistors make exactly 4kTR of thermal noise in .noise (a scratch deck of each resistor alone at tt, 27 C, not kept). PSRR is from VDD, with the mode pin on the same supply in fast mode. The gm variation in fast mode is large because the pairs are in moderate inversion at the fast tail, where gm/I falls with current, and the nMOS pair's gm/I is lower than the pMOS pair's; no row limits it.
 
-The blocks measure 78.40 x 132.23 um (input core), 72.20 x 129.83 um (summing stage), 39.65 x 66.37 um (output stage), 83.90 x 90.34 um (Miller capacitors), 114.44 x 229.63 um (bias) and 19.84 x 24.85 um (mode), 56,725 um2 in all before assembly, from the layout scripts' builds on commit e089054; DRC is clean and LVS matches on each (signoff run of each block's configuration).
+The input capacitance is what the sensed node sees through the bus. The bench drives the follower's INP through 1 kOhm, sweeps the common mode from 0 V to VDD and takes C_in = Im(Y)/(2 pi 10 kHz). At tt the three common modes read 734, 843 and 874 fF in low mode and 741, 1024 and 886 fF in fast mode, and the least value of the whole sweep, also at tt, is 733 fF (low) and 740 fF (fast). In fast mode the three points do not bound the sweep, which peaks a little above VDD/2 at ss_hot and ff_hot (1040 fF near 0.68 V at ff_hot, read from the sweep file of that record run). At the very rail ends C_in jumps to 1.28 to 1.81 pF over the corners. There the output reaches its swing limit and the loop no longer bootstraps the pairs' gate-source capacitance, which is our reading of the curve and was not checked with a probe. The rail-end rows are therefore rail-end values, and a bus that rests at a rail must allow for them.
+
+The input current during a mode change is the peak magnitude of the current into INP through the 1 kOhm source resistor, from the pin change to the end of the run, for followers at 0.1 V, VDD/2 and VDD - 0.1 V. It is a peak during the tail and capacitor switching, not a steady current. The worst corner is ss_cold, 4.67 uA with the input at VDD/2. The runs use the settling record's long counts (100 clocks for every lead and settle). A run of the mode change deck alone at tt with the leaf extractions, before the assembly, read 2.55 uA, and a run on the schematic 0.82 uA.
+
+Layout
+------
+
+The assembled buffer is 294.20 x 242.33 um (71,293 um2) with its substrate ring, as ``layout/bauxite_span.py`` prints it when ``make`` draws it. Its pins are on Metal4 and TopMetal2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Pin
+     - Metal
+     - Side
+   * - INP, INN, IREF, TAIL_FAST, COMP_FAST
+     - Metal4
+     - left
+   * - OUT
+     - Metal4, 2 um wide
+     - right
+   * - VDD
+     - TopMetal2
+     - star pad over the Miller block
+   * - VSS
+     - TopMetal2
+     - star pad at the bottom edge
+
+``make`` writes the LEF abstract ``build/lef/bauxite_span.lef`` with ``layout/write_lef.py``, each pin on its own net's metal and an obstruction over all other metal, and the LEF passes signoff's lef check in the assembled buffer's own configuration (``signoff/bauxite_span_assembled.toml``), as the design review records. The xschem symbol is ``analog/bauxite_span.sym``, and ``make symbol`` checks its netlist call against the port order of the ``.subckt`` line. The layout plot is ``doc/bauxite_span_layout.png``, shown under Plots. The six blocks alone take 56,725 um2, and the assembly is twice the plan's area budget of 0.035 mm2, a goal that stays on the project's pending list.
 
 Model
 -----
 
-``model/bauxite_span.va`` is a Verilog-A model for OpenVAF with the buffer's ports, in which TAIL_FAST and COMP_FAST act separately. Its parameters come from block runs at each corner (the model bench, ``model/fit.py``): Gm(VCM) and the tail from the input core, the Miller capacitance from the Miller block, each pair's path through the summing stage (a pole-zero doublet and a pole pair) and the first stage's transimpedance from the summing and output blocks with the load, swing from the output block and offset from the follower's sweep. The model's GBW agrees with the transistors within 4.8 % in low mode and 9.5 % in fast mode at the four locked corners (sign-off run above, every block extracted), and within 8.1 % with the pins split (ff_hot, same run). Its phase margin reads 3 to 8 degrees higher than the transistors', because it leaves out the input pairs' own phase lag (about 12 degrees at 15 MHz in fast mode, from an AC copy of the model bench's input fixture at tt with the core extracted, run once outside CI and not kept); use the transistors for stability.
+``model/bauxite_span.va`` is a Verilog-A model for OpenVAF with the buffer's ports, in which TAIL_FAST and COMP_FAST act separately. Its parameters come from block runs at each corner (the model bench, ``model/fit.py``): Gm(VCM) and the tail from the input core, the Miller capacitance from the Miller block, each pair's path through the summing stage (a pole-zero doublet and a pole pair) and the first stage's transimpedance from the summing and output blocks with the load, swing from the output block and offset from the follower's sweep. The block fixtures simulate each block's own extraction, while the follower's sweep and the loop that the model is compared with simulate the assembled buffer's extraction. The model's GBW agrees with the transistors within 4.8 % in low mode and 9.6 % in fast mode at the four locked corners (model bench in the sign-off run of commit ae56cb7), and within 8.1 % with the pins split (ff_hot, same run). Its phase margin reads 3.0 to 7.4 degrees higher than the transistors' in the same run, because it leaves out the input pairs' own phase lag. That lag is about 12 degrees at 15 MHz in fast mode, from an AC copy of the model bench's input fixture at tt with the core extracted, run once outside CI before the assembly and not kept, and it was not run again. Use the transistors for stability.
 
-On the model fitted at tt (``make model-records`` on commit 3dc8875, which has the same circuits and model): the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 30 uV in low mode and 100 uV in fast mode, and a full-scale sine (50 mV from each rail) shows THD of -86.8 dB at 1 kHz in low mode and -75.6 dB at 10 kHz in fast mode (``doc/records/model_linearity.txt``, ``doc/records/model_spectrum.txt``). The fast-mode distortion comes from the gm variation over the common mode. Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
+On the model fitted at tt (``make model-records`` on commit a9b3ca9, committed as 5874588; the offset fitted from the assembled buffer's follower sweep), the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 30.5 uV in low mode and 99.8 uV in fast mode (``doc/records/model_linearity.txt``). The spectrum was not rerun with the assembled buffer. Its figures come from ``make model-records`` on commit 3dc8875, with the model fitted on the input core's extraction and the other blocks' schematics (``doc/records/model_spectrum.txt``). There a full-scale sine (50 mV from each rail) shows THD of -86.8 dB at 1 kHz in low mode and -75.6 dB at 10 kHz in fast mode. The fast-mode distortion comes from the gm variation over the common mode. Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
 
 Plots
 -----
 
-From ``make plots`` on commit c5ca66d (core extracted, other blocks schematic, not redrawn since), at tt, drawn by ``tools/plot_datasheet.py``; the last are the drawn blocks (``make layout-plot``):
+The curves come from ``make plots`` on commit eae9047 (committed as f4996c4), at tt on the assembled buffer's extraction, drawn by ``tools/plot_datasheet.py``. The layout plots are drawn by ``make layout-plot`` from each GDS, the assembled buffer first and then the six blocks.
 
 .. image:: gm_common_mode.png
 
@@ -593,6 +652,8 @@ From ``make plots`` on commit c5ca66d (core extracted, other blocks schematic, n
 .. image:: follower_steps.png
 
 .. image:: offset_histogram.png
+
+.. image:: bauxite_span_layout.png
 
 .. image:: bauxite_input_layout.png
 
