@@ -123,7 +123,7 @@ Operating conditions
 Mode change
 -----------
 
-The sequencer always passes through the state with fast tails and low-mode capacitors, which is stable because it has the larger Miller capacitance with the larger current. Going to fast mode it raises TAIL_FAST, waits 35 clocks (700 ns), raises COMP_FAST and waits 25 clocks (500 ns) before READY. Going to low mode it lowers COMP_FAST, waits 25 clocks, lowers TAIL_FAST and waits 85 clocks (1.7 us) before READY. With the two-flop synchroniser, READY rises 64 clocks (1.28 us) after the pin goes high and 114 clocks (2.28 us) after it goes low. After reset READY waits at least 2500 clocks (50 us), also when the pin changes meanwhile. The counts were set at twice the worst settling time at the four locked corners in the settling record of commit bd8bdeb, made before the assembly with the input core extracted and the other blocks schematic. The settling record of the assembled buffer's extraction (``doc/records/mode_change_settling.txt``, the mode change deck at each locked corner with long counts, runs of commit 5c923c2, recorded in commit 8efd10c) has its worst settling to within 5 mV at 339 ns after TAIL_FAST rises (ss_hot) and 855 ns after it falls (ff_hot). The 35-clock lead is therefore 2.06 times the worst, and the 85-clock wait only 1.99 times, just under twice. After the edges of COMP_FAST the output stays within 3.7 mV of its input. While READY is low the output leaves its input by up to 114.6 mV after TAIL_FAST rises (tt, input at 0.1 V) and 22.2 mV after it falls (ff_hot, input at 0.1 V). With the sequencer's own counts the mode change deck holds the follower within 2.20 mV of its input from every rise of READY (sign-off run below, project rows).
+The sequencer always passes through the state with fast tails and low-mode capacitors, which is stable because it has the larger Miller capacitance with the larger current. Going to fast mode it raises TAIL_FAST, waits 35 clocks (700 ns), raises COMP_FAST and waits 25 clocks (500 ns) before READY. Going to low mode it lowers COMP_FAST, waits 25 clocks, lowers TAIL_FAST and waits 90 clocks (1.8 us) before READY. With the two-flop synchroniser, READY rises 64 clocks (1.28 us) after the pin goes high and 119 clocks (2.38 us) after it goes low. After reset READY waits at least 2500 clocks (50 us), also when the pin changes meanwhile. Each count is twice the worst settling time at the four locked corners, rounded up to 5 clocks, from the settling record of the assembled buffer's extraction (``doc/records/mode_change_settling.txt``, the mode change deck at each locked corner with long counts, runs of commit bd80e82, recorded in commit 7290417). Its worst settling to within 5 mV is 339 ns after TAIL_FAST rises (ss_hot) and 855 ns after it falls (ff_hot), so the lead is 35 clocks and the low-mode wait 90 clocks; the record before the assembly (839 ns) had set that wait at 85 clocks. After the edges of COMP_FAST the output stays within 3.7 mV of its input. While READY is low the output leaves its input by up to 114.6 mV after TAIL_FAST rises (tt, input at 0.1 V) and 22.2 mV after it falls (ff_hot, input at 0.1 V). With the sequencer's own counts the mode change deck holds the follower within 2.20 mV of its input from every rise of READY (sign-off run below, project rows, with the 85-clock wait of that commit).
 
 Figures
 -------
@@ -371,7 +371,7 @@ The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out o
 Figures for integration
 -----------------------
 
-These come from benches of their own, which ``make records`` ran at the four locked corners in both modes on the assembled buffer's extraction (``doc/records/BENCH.txt``, the circuits of commit ae56cb7, committed as 5c923c2). The input current during a mode change comes from the settling record's runs (the mode change deck with long counts at each locked corner, runs of commit 5c923c2, on the same extraction). The mode change times are the sequencer's counts. Typical is tt, and minimum and maximum are taken over the four locked corners. The specification sets no limit on these figures.
+These come from benches of their own, which ``make records`` ran at the four locked corners in both modes on the assembled buffer's extraction (``doc/records/BENCH.txt``, the circuits of commit ae56cb7, committed as 5c923c2). The input current during a mode change comes from the settling record's runs (the mode change deck with long counts at each locked corner, runs of commit bd80e82, on the same extraction; the same figures came from the earlier runs of commit 5c923c2). The mode change times are the sequencer's counts. Typical is tt, and minimum and maximum are taken over the four locked corners. The specification sets no limit on these figures.
 
 .. list-table:: Figures for integration
    :header-rows: 1
@@ -596,7 +596,7 @@ These come from benches of their own, which ``make records`` ran at the four loc
    * - Mode change, pin to READY (us)
      - fast to low
      - 
-     - 2.28
+     - 2.38
      - 
      - sequencer counts
 
@@ -638,7 +638,7 @@ Model
 
 ``model/bauxite_span.va`` is a Verilog-A model for OpenVAF with the buffer's ports, in which TAIL_FAST and COMP_FAST act separately. Its parameters come from block runs at each corner (the model bench, ``model/fit.py``): Gm(VCM) and the tail from the input core, the Miller capacitance from the Miller block, each pair's path through the summing stage (a pole-zero doublet and a pole pair) and the first stage's transimpedance from the summing and output blocks with the load, swing from the output block and offset from the follower's sweep. The block fixtures simulate each block's own extraction, while the follower's sweep and the loop that the model is compared with simulate the assembled buffer's extraction. The model's GBW agrees with the transistors within 4.8 % in low mode and 9.6 % in fast mode at the four locked corners (model bench in the sign-off run of commit ae56cb7), and within 8.1 % with the pins split (ff_hot, same run). Its phase margin reads 3.0 to 7.4 degrees higher than the transistors' in the same run, because it leaves out the input pairs' own phase lag. That lag is about 12 degrees at 15 MHz in fast mode, from an AC copy of the model bench's input fixture at tt with the core extracted, run once outside CI before the assembly and not kept, and it was not run again. Use the transistors for stability.
 
-On the model fitted at tt (``make model-records`` on commit a9b3ca9, committed as 5874588; the offset fitted from the assembled buffer's follower sweep), the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 30.5 uV in low mode and 99.8 uV in fast mode (``doc/records/model_linearity.txt``). The spectrum was not rerun with the assembled buffer. Its figures come from ``make model-records`` on commit 3dc8875, with the model fitted on the input core's extraction and the other blocks' schematics (``doc/records/model_spectrum.txt``). There a full-scale sine (50 mV from each rail) shows THD of -86.8 dB at 1 kHz in low mode and -75.6 dB at 10 kHz in fast mode. The fast-mode distortion comes from the gm variation over the common mode. Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
+On the model fitted at tt (``make model-records`` on commit 7290417, committed as 6399345; the model bench fitted from block runs on the leaf extractions, its offset from the assembled buffer's follower), the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 30.5 uV in low mode and 99.8 uV in fast mode (``doc/records/model_linearity.txt``), and a full-scale sine (50 mV from each rail) shows THD of -86.8 dB at 1 kHz in low mode and -75.6 dB at 10 kHz in fast mode (``doc/records/model_spectrum.txt``). The fast-mode distortion comes from the gm variation over the common mode. Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
 
 Plots
 -----

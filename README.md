@@ -94,7 +94,7 @@ The sizes are those the scripts print when `make` draws the blocks. Each block h
 | bauxite_bias | switch_gate_ratio, VSW over VDD | 0.4475 to 0.4525 | 0.450 at every corner |
 | bauxite_mode | complement_delay, worst edge into 100 fF | at most 2 ns | 0.63 ns at ss_hot |
 
-`make rules` on commit e089054 reads an LU.b distance of at most 11.23 um (bias block; at most 20 um) and no space beside a wide line under its limit on any block, worst margin 0.26 um.
+`make rules` on commit e089054 reads an LU.b distance of at most 11.23 um (bias block; at most 20 um) and no space beside a wide line under its limit on any block, worst margin 0.26 um. On the assembled buffer (commit ae56cb7) it reads the same: 149 N+ areas, at most 11.23 um from a tie, and no space under its limit.
 
 The output stage's metal carries the largest output current found in a run, 0.83 mA sinking in a full-scale step at ff_hot in fast mode (a `signoff sim --schematic` run of a scratch copy of the step bench with probes on the output devices, outside CI); at 105 C the SG13G2 Process Specification (section 2.15, maximum current densities) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a via.
 
@@ -194,23 +194,23 @@ Figures from the sign-off run of commit ae56cb7 (`signoff run signoff/bauxite_sp
 
 The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.671 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.126 ns), the gain margin at ss_cold in fast mode (1.2 dB) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
-Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 5368c3e (every block extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 59.9 deg (ff, 1.32 V, 0 C), gain margin at least 11.3 dB, tracking at most 2.05 mV, overshoot at most 7.5 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
+Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 8efd10c (the assembled buffer extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 60.0 deg (ff, 1.32 V, 0 C), gain margin at least 11.5 dB, tracking at most 2.05 mV, overshoot at most 7.3 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
-The final CI run, `.ci/run` of commit 15ad3fe in a fresh clone with an empty HOME on 8 cores, passed in 749 s of wall time with the buffer's configuration and the input core's SIGNOFF OPEN and the five other blocks' configurations SIGNOFF PASS. Its spec table for the buffer is identical to that of the sign-off run above, its fault check caught all three planted circuit and logic faults with the same figures, and the 98 unit tests passed. Its bench times for the buffer (136 runs, 4109 s of simulation; the blocks' own configurations add about 60 s) are below. A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run, and the summed time stays far under 3 hours, so a 2-core machine also finishes within CI's 120 minutes:
+The bench times below are those of the sign-off run of commit ae56cb7 on 8 cores (`tools/bench_times.py` on its report; 661 s of wall time for the buffer's configuration). A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run, and at least one; the model bench and the flow, which run several programs at once, get four. The summed time, about 63 minutes, stays far under 3 hours, so a 2-core machine also finishes within CI's 120 minutes. The assembled buffer's configuration adds about 45 s and the six blocks' own configurations about 60 s.
 
 | Bench | Runs | Summed s | Longest run s | Minutes |
 |---|---|---|---|---|
-| gm | 10 | 1411.2 | 221.3 | 8 |
-| mode_change | 4 | 1145.3 | 321.5 | 11 |
-| offset | 80 | 427.1 | 10.8 | 2 |
-| model | 4 | 311.1 | 88.9 | 10 |
-| follower | 8 | 213.1 | 30.3 | 3 |
-| startup | 8 | 165.3 | 34.8 | 3 |
-| loop | 10 | 161.5 | 26.0 | 3 |
-| headroom | 8 | 136.9 | 22.9 | 2 |
-| sequencer_flow | 1 | 89.0 | 89.0 | 30 |
-| supply | 2 | 41.8 | 22.4 | 2 |
-| sequencer | 1 | 6.6 | 6.6 | 2 |
+| gm | 10 | 1245.2 | 170.2 | 6 |
+| mode_change | 4 | 999.6 | 264.8 | 9 |
+| offset | 80 | 389.3 | 8.9 | 1 |
+| model | 4 | 312.7 | 83.7 | 4 |
+| follower | 8 | 223.3 | 31.6 | 2 |
+| startup | 8 | 200.1 | 59.8 | 2 |
+| headroom | 8 | 152.9 | 26.6 | 1 |
+| loop | 10 | 142.7 | 18.8 | 1 |
+| sequencer_flow | 1 | 91.4 | 91.4 | 4 |
+| supply | 2 | 41.8 | 22.1 | 1 |
+| sequencer | 1 | 6.7 | 6.7 | 1 |
 
 ## Open items
 
