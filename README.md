@@ -184,7 +184,7 @@ Figures from the sign-off run of commit ae56cb7 (`signoff run signoff/bauxite_sp
 | startup | at most 50 us | 0 us | 0 us | 1.065 us at ss_hot, low mode |
 | model_gbw_low, model_gbw_fast | at most 15 % | 3.2 % | 5.1 % | 4.8 % and 9.6 % at ff_hot |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0 | 0 | Icarus, no corner |
-| sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.126 ns | 0 | the flow's slow and fast corners, 5 % derate |
+| sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.125 ns (final CI run) | 0 | the flow's slow and fast corners, 5 % derate |
 | mode_change_settling (project row) | at most 5 mV | 0.74 mV | | 2.20 mV at ff_hot |
 | offset_sigma_low, offset_shift_low (project rows, 40 seeds) | 1.5 mV, 4 mV | 1.057 mV, 2.01 mV | | tt only |
 | headroom_p, headroom_n (project rows) | at least 25 mV | 203, 265 mV | 134, 169 mV | 39.0 and 83.8 mV at ss_cold, fast mode |
@@ -192,25 +192,25 @@ Figures from the sign-off run of commit ae56cb7 (`signoff run signoff/bauxite_sp
 | gm_variation_ff_low, dc_gain_ff_low (project rows, ff, 1.08 V, 105 C) | 20 %, 70 dB | 15.7 %, 70.6 dB | 70.2 dB | ff_hot at 1.08 V only |
 | pair_rail_p_ff_low, pair_rail_n_ff_low (project rows) | at least 0 mV | -8.2, -75.3 mV | 49.9, -12.8 mV | ff_hot at 1.08 V only, out of reach |
 
-The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.671 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.126 ns), the gain margin at ss_cold in fast mode (1.2 dB) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
+The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.6 % against 8 %) and the one for offset sigma is met (0.671 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.17 dB), the sequencer's hold slack at the fast corner (0.125 ns in the final CI run), the gain margin at ss_cold in fast mode (1.2 dB) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
 Over the eight crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 8efd10c (the assembled buffer extracted, the circuits of the sign-off run), every locked row that a crossing can judge is met: gm variation at most 15.7 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.86 MHz, phase margin at least 60.0 deg (ff, 1.32 V, 0 C), gain margin at least 11.5 dB, tracking at most 2.05 mV, overshoot at most 7.3 %, start-up at most 1.055 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
-The bench times below are those of the sign-off run of commit ae56cb7 on 8 cores (`tools/bench_times.py` on its report; 661 s of wall time for the buffer's configuration). A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run, and at least one; the model bench and the flow, which run several programs at once, get four. The summed time, about 63 minutes, stays far under 3 hours, so a 2-core machine also finishes within CI's 120 minutes. The assembled buffer's configuration adds about 45 s and the six blocks' own configurations about 60 s.
+The final CI run, `.ci/run` of commit 8406fb3 in a fresh clone with an empty HOME on 8 cores, passed in 13 min 23 s of wall time (802 s, under the 30-minute budget). The buffer's configuration and the input core's ended SIGNOFF OPEN, the assembled buffer's SIGNOFF OPEN for its area goal alone, and the five other blocks' SIGNOFF PASS; the 105 unit tests passed, the symbol check passed, and the fault check caught all three planted circuit and logic faults with the figures above. Its spec table for the buffer equals that of the sign-off run above, figure for figure, but for the sequencer's slack, 0.125 ns with the low-mode settle count raised from 85 to 90 clocks after the settling record of the assembled buffer. Its bench times for the buffer (`build/results/bauxite_span/bench_times.txt`) are below. A command bench counts as one run, however many simulations it makes (the model bench makes 33 a corner, three at a time). Each bench's minutes are about twice its longest run in the sign-off run of commit ae56cb7, and at least one; the model bench, which runs three simulations at once, gets four, and the flow twice its time in this run. The summed time, about 67 minutes, stays far under 3 hours, so a 2-core machine also finishes within CI's 120 minutes. The assembled buffer's configuration adds about 45 s and the six blocks' own configurations about 60 s.
 
 | Bench | Runs | Summed s | Longest run s | Minutes |
 |---|---|---|---|---|
-| gm | 10 | 1245.2 | 170.2 | 6 |
-| mode_change | 4 | 999.6 | 264.8 | 9 |
-| offset | 80 | 389.3 | 8.9 | 1 |
-| model | 4 | 312.7 | 83.7 | 4 |
-| follower | 8 | 223.3 | 31.6 | 2 |
-| startup | 8 | 200.1 | 59.8 | 2 |
-| headroom | 8 | 152.9 | 26.6 | 1 |
-| loop | 10 | 142.7 | 18.8 | 1 |
-| sequencer_flow | 1 | 91.4 | 91.4 | 4 |
-| supply | 2 | 41.8 | 22.1 | 1 |
-| sequencer | 1 | 6.7 | 6.7 | 1 |
+| gm | 10 | 1305.3 | 160.7 | 6 |
+| mode_change | 4 | 1063.1 | 275.9 | 9 |
+| offset | 80 | 429.9 | 10.7 | 1 |
+| model | 4 | 300.4 | 80.3 | 4 |
+| follower | 8 | 226.3 | 31.8 | 2 |
+| startup | 8 | 196.4 | 64.0 | 2 |
+| sequencer_flow | 1 | 170.9 | 170.9 | 6 |
+| loop | 10 | 153.8 | 19.8 | 1 |
+| headroom | 8 | 151.3 | 24.5 | 1 |
+| supply | 2 | 42.7 | 22.4 | 1 |
+| sequencer | 1 | 6.1 | 6.1 | 1 |
 
 ## Open items
 
