@@ -190,7 +190,7 @@ def fit_state(runner, state, vdd, log):
 
     # Miller capacitance
     name = f"miller_ac_{state}"
-    miller, seconds = run(name, common + deck("miller_ac.sp"), {**pins, **voltages, "probe": MILLER_PROBE_HZ},)
+    miller, seconds = run(name, common + deck("miller_ac.sp"), {**pins, **voltages, "probe": MILLER_PROBE_HZ})
     log(f"run {name}: {seconds} s")
     cc = need(miller, "cc", name)
     sources["cc"] = name
@@ -200,7 +200,7 @@ def fit_state(runner, state, vdd, log):
     for path, level in (("n", vdd - 0.1), ("p", 0.1)):
         name = f"stage2_ac_{path}_{state}"
         currents = {key: interpolate(level, vcm, sweep[key]) for key in ("i_ndp", "i_ndm", "i_pdp", "i_pdm")}
-        stage2, seconds = run(name, common + deck("stage2_ac.sp"), {**pins, **currents, "path_n": int(path == "n")},)
+        stage2, seconds = run(name, common + deck("stage2_ac.sp"), {**pins, **currents, "path_n": int(path == "n")})
         log(f"run {name}: {seconds} s")
         if abs(need(stage2, "stage2_out_v", name) - vdd / 2) > 0.01:
             raise FitError(f"{name}: the servo left OUT at {stage2['stage2_out_v']} V")
@@ -224,7 +224,7 @@ def fit_state(runner, state, vdd, log):
 
     # output swing with the load
     name = f"swing_dc_{state}"
-    swing, seconds = run(name, common + deck("swing_dc.sp"), {**pins, **at_middle, "itail": itail},)
+    swing, seconds = run(name, common + deck("swing_dc.sp"), {**pins, **at_middle, "itail": itail})
     log(f"run {name}: {seconds} s")
     swing_low = need(swing, "swing_low_v", name)
     swing_high = need(swing, "swing_high_v", name)
