@@ -604,7 +604,7 @@ Noise is an estimate from ngspice's .noise on the sparse solver, because ngspice
 
 The input capacitance is what the sensed node sees through the bus. The bench drives the follower's INP through 1 kOhm, sweeps the common mode from 0 V to VDD and takes C_in = Im(Y)/(2 pi 10 kHz). At tt the three common modes read 734, 843 and 874 fF in low mode and 741, 1024 and 886 fF in fast mode, and the least value of the whole sweep, also at tt, is 733 fF (low) and 740 fF (fast). In fast mode the three points do not bound the sweep, which peaks a little above VDD/2 at ss_hot and ff_hot (1040 fF near 0.68 V at ff_hot, read from the sweep file of that record run). At the very rail ends C_in jumps to 1.28 to 1.81 pF over the corners. There the output reaches its swing limit and the loop no longer bootstraps the pairs' gate-source capacitance, which is our reading of the curve and was not checked with a probe. The rail-end rows are therefore rail-end values, and a bus that rests at a rail must allow for them.
 
-The input current during a mode change is the peak magnitude of the current into INP through the 1 kOhm source resistor, from the pin change to the end of the run, for followers at 0.1 V, VDD/2 and VDD - 0.1 V. It is a peak during the tail and capacitor switching, not a steady current. The worst corner is ss_cold, 4.67 uA with the input at VDD/2. The runs use the settling record's long counts (100 clocks for every lead and settle). A run of the mode change deck alone at tt with the leaf extractions, before the assembly, read 2.55 uA, and a run on the schematic 0.82 uA.
+The input current during a mode change is the peak magnitude of the current into INP through the 1 kOhm source resistor, from the pin change to the end of the run, for followers at 0.1 V, VDD/2 and VDD - 0.1 V. It is a peak during the tail and capacitor switching, not a steady current. The worst corner is ss_cold, 4.67 uA with the input at VDD/2. The runs use the settling record's long counts (100 clocks for every lead and settle). Two ``signoff sim`` runs of the deck at tt on the circuits of commit 451bd4d, before the assembly and outside CI, read 2.55 uA with the six blocks' own extractions and 0.82 uA with ``--schematic``.
 
 Layout
 ------
