@@ -1,5 +1,5 @@
 * BAUXITE-SPAN mode control complements
-.subckt bauxite_mode VDD VSS TAIL_FAST COMP_FAST TAIL_SLOW COMP_SLOW
+.subckt bauxite_mode VDD VSS TAIL_FAST COMP_FAST TAIL_SLOW COMP_SLOW SWAP PH0 PH0B PH1 PH1B
 
 * TAIL_SLOW drives the segment gate switches in the bias
 XMT1 TAIL_SLOW TAIL_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -8,5 +8,33 @@ XMT2 TAIL_SLOW TAIL_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * COMP_SLOW drives the Miller section switches
 XMC1 COMP_SLOW COMP_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2 COMP_SLOW COMP_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* swap complement
+XMS1 swap_b SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS2 swap_b SWAP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* non-overlap stage
+* Each NOR waits for the other phase's PH to fall, so the input gates break before they make.
+* The fold switches take the same lines the other way up (PH0 and PH0B turn on the phase-1
+* fold switches), so at the fold both phases conduct during a swap and no fold node is left open.
+XNA1 phase_0 SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNA2 phase_0 PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNA3 nor_0 SWAP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNA4 phase_0 PH1 nor_0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNB1 phase_1 swap_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNB2 phase_1 PH0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNB3 nor_1 swap_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNB4 phase_1 PH0 nor_1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* line drivers
+* Each line carries about 0.3 pF of switch gates; 4/2 um edges are under a nanosecond.
+XDA1 PH0B phase_0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDA2 PH0B phase_0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDA3 PH0 PH0B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDA4 PH0 PH0B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDB1 PH1B phase_1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDB2 PH1B phase_1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDB3 PH1 PH1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDB4 PH1 PH1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends bauxite_mode

@@ -1,8 +1,22 @@
 * BAUXITE-SPAN folded cascode summing stage
-.subckt bauxite_summing VDD VSS NDP NDM PDP PDM VBN VCP VCN VABP VABN GP GN
+.subckt bauxite_summing VDD VSS NDP NDM PDP PDM VBN VCP VCN VABP VABN GP GN CASP CASN PH0 PH0B PH1 PH1B
 
-* NDP and PDP, the output-side fold nodes, are also the cascode sources where the
-* Miller capacitors land (CASP and CASN at the top level).
+* fold swap, top
+* PH1 low joins NDM to the diode-side cascode and NDP to the output-side one, PH0 low the
+* other way round. A switch carries its cascode's whole current, up to 41 uA in fast mode; at
+* 32/0.13 um it drops about 3 mV there, which the copy in the top cascode-bias chain puts
+* back on the mirror's drains. The Miller capacitors land on CASP, behind the switches.
+XFP0L NDM PH1 casp_left VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XFP0R NDP PH1 CASP VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XFP1L NDP PH0 casp_left VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XFP1R NDM PH0 CASP VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+
+* fold swap, bottom
+* the same for the fold sinks, with the nMOS at half the width for the same drop
+XFN0L PDM PH1B casn_left VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XFN0R PDP PH1B CASN VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XFN1L PDP PH0B casn_left VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XFN1R PDM PH0B CASN VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 
 * top mirror, gates on the left cascode's drain
 * This low-voltage mirror needs its V_GS above its own V_DS and the cascode's. Placed
@@ -14,8 +28,8 @@ XMS2 NDP left_p VDD VDD sg13_lv_pmos w=96u l=0.75u ng=16 as=20.04p ad=18.24p ps=
 
 * top cascodes
 * weak inversion for the most gm per current (gain margin of the complex pole pair)
-XMC1 left_p VCP NDM VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMC2 GP VCP NDP VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMC1 left_p VCP casp_left VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMC2 GP VCP CASP VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * floating current source, a copy of the class-AB control
 * The top mirror's V_SG sits 40 to 135 mV below the output pMOS's, so left_p is above GP,
@@ -39,8 +53,8 @@ XLN left_n VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 
 * bottom cascodes
 * L = 2 um for output resistance, which sets the DC gain at the hot corners
-XMD1 left_n VCN PDM VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMD2 GN VCN PDP VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMD1 left_n VCN casn_left VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMD2 GN VCN CASN VSS sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * bottom fold sinks from VBN, 4.6 uA low and 41 uA fast at tt
 * 1.3 times the tail in low mode and 1.2 in fast mode, so a fully steered pMOS pair

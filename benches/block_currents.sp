@@ -2,6 +2,7 @@ BAUXITE-SPAN supply current of each block, follower at mid-supply, for the table
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -14,16 +15,20 @@ vmode mode 0 pwl(0 0 100n {fast*vdd})
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 pwl(0 0 100n {swap*vdd})
+rswap phase swap 1k
+
 * input and follower
 vin source 0 {vdd/2}
 rin source inp 1k
 
 * The top level's wiring, each block on supply nets of its own through zero-volt sources,
 * so that each source reads the current of one block's supply line.
-xmode vdd_mode vss_mode tail_fast comp_fast tail_slow comp_slow bauxite_mode
+xmode vdd_mode vss_mode tail_fast comp_fast tail_slow comp_slow swap ph0 ph0b ph1 ph1b bauxite_mode
 xbias vdd_bias vss_bias iref tail_fast tail_slow vtail vsw vbn vcp vcn vabp vabn bauxite_bias
-xinput vdd_input vss_input inp out vtail vsw casp ndm casn pdm bauxite_input
-xsumming vdd_summing vss_summing casp ndm casn pdm vbn vcp vcn vabp vabn gp gn bauxite_summing
+xinput vdd_input vss_input inp out vtail vsw ndp ndm pdp pdm ph0 ph0b ph1 ph1b bauxite_input
+xsumming vdd_summing vss_summing ndp ndm pdp pdm vbn vcp vcn vabp vabn gp gn casp casn ph0 ph0b ph1 ph1b bauxite_summing
 xoutput vdd_output vss_output gp gn vabp vabn out tail_fast tail_slow bauxite_output
 xmiller vdd_miller vss_miller out casp casn comp_fast comp_slow bauxite_miller
 vdd_mode vdd vdd_mode 0

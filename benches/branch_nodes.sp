@@ -2,6 +2,7 @@ BAUXITE-SPAN diode-side and output-side node voltages of the summing stage at mi
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -14,11 +15,15 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * follower at mid-supply
 vin source 0 {vdd/2}
 rin source inp 1k
 rfeedback out inn 1k
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

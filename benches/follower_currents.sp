@@ -4,6 +4,7 @@ BAUXITE-SPAN follower transient with the output-side cascode currents (schematic
 * The device probes need the schematic: signoff sim ... follower_currents --schematic
 
 .param fast=0
+.param swap=0
 .param low_level = 0.05
 .param high_level = {vdd - 0.05}
 .param small_step = 0.02
@@ -20,6 +21,10 @@ vmode mode 0 pwl(0 0 100n {fast*vdd})
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 pwl(0 0 100n {swap*vdd})
+rswap phase swap 1k
+
 * input: plateaus at 50 mV, VDD/2 and VDD - 50 mV, each followed by a 20 mV step
 vin source 0 pwl(
 + 0 {low_level}
@@ -29,7 +34,7 @@ vin source 0 pwl(
 + 60u {vdd/2 + small_step} 60.1u {high_level}
 + 80u {high_level} 80.01u {high_level - small_step})
 rin source inp 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

@@ -2,6 +2,7 @@ BAUXITE-SPAN gm bench cross-check against the pairs' own gm (schematic only)
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .param probe_frequency = {fast ? 100k : 10k}
 .csparam probe_frequency = {probe_frequency}
 .param miller_cap = {fast ? 4.02e-12 : 4.51e-12}
@@ -19,6 +20,10 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * common mode and signal
 vcm cm 0 0
 vsignal source cm dc 0 ac 1
@@ -31,7 +36,7 @@ bservo servo 0 v = v(cm) + v(out) - v(mid)
 rservo servo inn 1meg
 cservo inn 0 1
 
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

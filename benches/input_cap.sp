@@ -2,6 +2,7 @@ BAUXITE-SPAN input capacitance of the follower over the input common mode
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .param probe_frequency = 10k
 .csparam probe_frequency = {probe_frequency}
 .csparam supply = {vdd}
@@ -17,12 +18,16 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * input and follower
 * 10 kHz lies a decade and more below the low-mode unity-gain bandwidth, so the loop
 * still bootstraps the pairs' gate-source capacitance as it does in use.
 vin source 0 dc {vdd/2} ac 1
 rin source inp 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

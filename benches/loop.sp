@@ -2,6 +2,7 @@ BAUXITE-SPAN unity-gain loop gain at three common modes
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .csparam supply = {vdd}
 
 * supplies and reference
@@ -15,6 +16,10 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * input
 vin source 0 {vdd/2}
 rin source inp 1k
@@ -24,7 +29,7 @@ rin source inp 1k
 * gate capacitance at INN loads OUT as in the real follower and the DC loop stays closed.
 vprobe out inn dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

@@ -55,7 +55,7 @@ rin source inp 1k
 iref ref_supply iref 1u
 rtail tail_drive tail_fast 1k
 rcomp comp_drive comp_fast 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 cload out mid 10p
 rload out mid 100k
 .ends follower

@@ -8,6 +8,7 @@ BAUXITE-SPAN input-referred noise of the follower
 .options sparse
 
 .param fast=0
+.param swap=0
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -20,12 +21,16 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * input at mid-supply
 * The source resistance is kept noiseless, so the figures are the buffer's own noise.
 * Its 1 kOhm alone would add 4.1 nV/rtHz at 27 C.
 vin source 0 dc {vdd/2} ac 1
 rin source inp 1k noisy=0
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

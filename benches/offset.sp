@@ -2,6 +2,7 @@ BAUXITE-SPAN follower offset over the input common mode
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .csparam supply = {vdd}
 
 * supplies and reference
@@ -15,11 +16,15 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * input and follower
 vin source 0 {vdd/2}
 rin source inp 1k
 rfeedback out inn 1k
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

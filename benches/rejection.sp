@@ -2,6 +2,7 @@ BAUXITE-SPAN common-mode and supply rejection of the follower
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .csparam fast = {fast}
 
 * supplies and reference
@@ -16,6 +17,10 @@ vmode mode 0 dc {fast*vdd} ac 0
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 dc {swap*vdd} ac 0
+rswap phase swap 1k
+
 * input at mid-supply
 * vcm_p and vcm_n put the same signal on both inputs while the follower loop stays closed,
 * so OUT carries the input-referred common-mode error, Acm/Ad, and no differential gain term.
@@ -23,7 +28,7 @@ vin source 0 {vdd/2}
 vcm_p source common_p dc 0 ac 0
 rin common_p inp 1k
 vcm_n out inn dc 0 ac 0
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

@@ -2,6 +2,7 @@ BAUXITE-SPAN power-up of the follower
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .param level=0.15
 
 * supplies, reference and load return, ramped together in 10 us
@@ -15,10 +16,14 @@ vmode mode 0 pwl(0 0 10u {fast*vdd})
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 pwl(0 0 10u {swap*vdd})
+rswap phase swap 1k
+
 * input follows the supply, away from the load's mid-supply rest point
 vin source 0 pwl(0 0 10u {level*vdd})
 rin source inp 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

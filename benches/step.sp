@@ -2,6 +2,7 @@ BAUXITE-SPAN full-scale step of the follower
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 .param low_level = 0.1
 .param high_level = {vdd - 0.1}
 .param edge = 5n
@@ -24,13 +25,17 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 {swap*vdd}
+rswap phase swap 1k
+
 * input: 0.1 V to VDD - 0.1 V and back, 5 ns edges
 vin source 0 pwl(
 + 0 {low_level}
 + {start} {low_level} {start + edge} {high_level}
 + {start + window} {high_level} {start + window + edge} {low_level})
 rin source inp 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

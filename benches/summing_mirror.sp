@@ -2,6 +2,7 @@ BAUXITE-SPAN summing stage mirror pole, stage alone
 .include ../analog/bauxite_summing.spice
 
 .param fast=0
+.param swap=0
 
 * operating point of the follower at mid-supply, typical (fold sinks, pair drains, floating source gates)
 .param fold_current = {fast ? 41u : 4.6u}
@@ -16,6 +17,12 @@ BAUXITE-SPAN summing stage mirror pole, stage alone
 * supplies
 vdd vdd 0 {vdd}
 vsense vss 0 0
+
+* swap lines as the mode block drives them in the phase of the run
+vph0 ph0 0 {(1 - swap)*vdd}
+vph0b ph0b 0 {swap*vdd}
+vph1 ph1 0 {swap*vdd}
+vph1b ph1b 0 {(1 - swap)*vdd}
 
 * ideal pair drain currents at mid-supply, one AC unit into the mirror's input
 indp ndp 0 {pair_current}
@@ -53,7 +60,7 @@ cabn vabn 0 1
 .nodeset v(vbn)={fast ? 0.28 : 0.17} v(vcp)={vdd - (fast ? 0.53 : 0.42)} v(vcn)={fast ? 0.38 : 0.29}
 + v(ndm)={vdd - mirror_drop} v(ndp)={vdd - mirror_drop} v(pdm)={sink_drop} v(pdp)={sink_drop}
 
-xdut vdd vss ndp ndm pdp pdm vbn vcp vcn vabp vabn gp gn bauxite_summing
+xdut vdd vss ndp ndm pdp pdm vbn vcp vcn vabp vabn gp gn casp casn ph0 ph0b ph1 ph1b bauxite_summing
 
 .control
 ac dec 50 1k 1g

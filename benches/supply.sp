@@ -2,6 +2,7 @@ BAUXITE-SPAN quiescent supply current of the follower at mid-supply
 .include ../analog/bauxite_span.spice
 
 .param fast=0
+.param swap=0
 
 * supplies and reference
 * The reference has its own supply, so the VDD source carries the buffer current alone.
@@ -15,10 +16,14 @@ vmode mode 0 pwl(0 0 100n {fast*vdd})
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
+* phase pin
+vswap phase 0 pwl(0 0 100n {swap*vdd})
+rswap phase swap 1k
+
 * input and follower
 vin source 0 {vdd/2}
 rin source inp 1k
-xdut vdd 0 inp out out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
 * load
 cload out mid 10p

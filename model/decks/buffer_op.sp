@@ -2,7 +2,7 @@
 vin source 0 {vdd/2}
 rin source inp 1k
 rfeedback out inn 1k
-xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span
+xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span
 cload out mid 10p
 rload out mid 100k
 
