@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Follower error of the buffer after its mode control edges.
+// Follower error of the buffer after its mode control edges and its SWAP edges.
 // Each edge adds an error that starts at that edge's glitch and decays exponentially,
 // with its time constant chosen so that the error, on top of the steady offset, falls
 // through 5 mV exactly at that edge's settling time.
@@ -15,10 +15,13 @@ module bauxite_buffer_model #(
     parameter real COMP_FALL_SETTLE_NS = 1000.0,
     parameter real TAIL_FALL_GLITCH_MV = 10.0,
     parameter real TAIL_FALL_SETTLE_NS = 1000.0,
+    parameter real SWAP_GLITCH_MV = 10.0,
+    parameter real SWAP_SETTLE_NS = 1000.0,
     parameter real STEP_NS = 10.0
 ) (
     input  logic tail_fast,
     input  logic comp_fast,
+    input  logic swap,
     output logic within_limit
 );
 
@@ -26,12 +29,14 @@ module bauxite_buffer_model #(
     localparam int COMP_RISE = 1;
     localparam int COMP_FALL = 2;
     localparam int TAIL_FALL = 3;
+    localparam int SWAP_EDGE = 4;
+    localparam int EDGES = 5;
 
-    real glitch_mv [4];
-    real settle_ns [4];
-    real tau_ns [4];
-    realtime edge_time [4];
-    logic seen [4];
+    real glitch_mv [EDGES];
+    real settle_ns [EDGES];
+    real tau_ns [EDGES];
+    realtime edge_time [EDGES];
+    logic seen [EDGES];
     real error_mv;
 
     function automatic real time_constant(real glitch, real settle);
@@ -42,9 +47,11 @@ module bauxite_buffer_model #(
     endfunction
 
     initial begin
-        glitch_mv = '{TAIL_RISE_GLITCH_MV, COMP_RISE_GLITCH_MV, COMP_FALL_GLITCH_MV, TAIL_FALL_GLITCH_MV};
-        settle_ns = '{TAIL_RISE_SETTLE_NS, COMP_RISE_SETTLE_NS, COMP_FALL_SETTLE_NS, TAIL_FALL_SETTLE_NS};
-        for (int k = 0; k < 4; k++) begin
+        glitch_mv = '{TAIL_RISE_GLITCH_MV, COMP_RISE_GLITCH_MV, COMP_FALL_GLITCH_MV, TAIL_FALL_GLITCH_MV,
+                      SWAP_GLITCH_MV};
+        settle_ns = '{TAIL_RISE_SETTLE_NS, COMP_RISE_SETTLE_NS, COMP_FALL_SETTLE_NS, TAIL_FALL_SETTLE_NS,
+                      SWAP_SETTLE_NS};
+        for (int k = 0; k < EDGES; k++) begin
             tau_ns[k] = time_constant(glitch_mv[k], settle_ns[k]);
             seen[k] = 1'b0;
             edge_time[k] = 0;
@@ -58,11 +65,12 @@ module bauxite_buffer_model #(
     always @(posedge comp_fast) begin edge_time[COMP_RISE] = $realtime; seen[COMP_RISE] = 1'b1; end
     always @(negedge comp_fast) begin edge_time[COMP_FALL] = $realtime; seen[COMP_FALL] = 1'b1; end
     always @(negedge tail_fast) begin edge_time[TAIL_FALL] = $realtime; seen[TAIL_FALL] = 1'b1; end
+    always @(posedge swap or negedge swap) begin edge_time[SWAP_EDGE] = $realtime; seen[SWAP_EDGE] = 1'b1; end
 
     // error
     always #(STEP_NS) begin
         error_mv = STEADY_MV;
-        for (int k = 0; k < 4; k++)
+        for (int k = 0; k < EDGES; k++)
             if (seen[k])
                 error_mv += glitch_mv[k] * $exp(-($realtime - edge_time[k]) / tau_ns[k]);
         within_limit = (error_mv < LIMIT_MV);

@@ -10,14 +10,18 @@ module bauxite_sequencer_reset_tb;
     logic [1:0] comp_fast;
     logic [1:0] ready;
     logic [1:0] settled_fast;
+    logic [1:0] swap_req = 2'b10;
+    logic [1:0] swap;
+    logic [1:0] settled_swap;
     int unknown_outputs = 0;
 
-    // one sequencer with the pin low, one with it high
+    // one sequencer with both pins low, one with both high
     for (genvar k = 0; k < 2; k++) begin : pin_level
         bauxite_sequencer dut (
             .clk(clk), .rst_n(rst_n), .fast(fast[k]),
             .tail_fast(tail_fast[k]), .comp_fast(comp_fast[k]), .ready(ready[k]),
-            .settled_fast(settled_fast[k])
+            .settled_fast(settled_fast[k]),
+            .swap_req(swap_req[k]), .swap(swap[k]), .settled_swap(settled_swap[k])
         );
     end
 
@@ -29,6 +33,8 @@ module bauxite_sequencer_reset_tb;
             if ($isunknown(comp_fast[k])) begin unknown_outputs++; $display("unknown comp_fast, pin %0d, %s", fast[k], when); end
             if ($isunknown(ready[k])) begin unknown_outputs++; $display("unknown ready, pin %0d, %s", fast[k], when); end
             if ($isunknown(settled_fast[k])) begin unknown_outputs++; $display("unknown settled_fast, pin %0d, %s", fast[k], when); end
+            if ($isunknown(swap[k])) begin unknown_outputs++; $display("unknown swap, pin %0d, %s", fast[k], when); end
+            if ($isunknown(settled_swap[k])) begin unknown_outputs++; $display("unknown settled_swap, pin %0d, %s", fast[k], when); end
         end
     endtask
 
