@@ -22,11 +22,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -max $io_delay -clock clk [get_ports rst_n]
 set_input_delay -min 0.5 -clock clk [get_ports rst_n]
 
-# FAST is asynchronous and goes only to the two-flop synchroniser. Its input delay
-# just bounds the wire, and it has no hold check.
-set_input_delay -max $io_delay -clock clk [get_ports fast]
-set_false_path -hold -from [get_ports fast]
+# FAST and SWAP_REQ are asynchronous and go only to their two-flop synchronisers. Their
+# input delay just bounds the wire, and they have no hold check.
+set_input_delay -max $io_delay -clock clk [get_ports {fast swap_req}]
+set_false_path -hold -from [get_ports {fast swap_req}]
 
-# TAIL_FAST and COMP_FAST drive the mode pins of the analog blocks, READY the converter
+# TAIL_FAST, COMP_FAST and SWAP drive the analog blocks, READY and the settled outputs the converter
 set_output_delay -max $io_delay -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
