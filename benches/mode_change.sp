@@ -31,19 +31,22 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vref_supply ref_supply 0 {vdd}
 
-* converter clock, reset and mode pin
+* converter clock, reset, mode pin and swap request
 vclock clock_source 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rclock clock_source clock 1k
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
 rreset reset_source rst_n 1k
 vpin pin_source 0 pwl(0 0 {t_up} 0 {t_up + 1n} {vdd} {t_down} {vdd} {t_down + 1n} 0)
 rpin pin_source pin 1k
+* The swap request is held low, phase 0 throughout.
+vswap_req swap_req 0 0
 
 * sequencer
 * Bridge and cosim delays are left at their 1 ns defaults, which is close to a gate.
-ainputs [clock rst_n pin] [clock_d rst_n_d pin_d] input_bridge
+ainputs [clock rst_n pin swap_req] [clock_d rst_n_d pin_d swap_req_d] input_bridge
 .model input_bridge adc_bridge in_low={half} in_high={half}
-asequencer [clock_d rst_n_d pin_d] [tail_d comp_d ready_d settled_d] sequencer
+* SWAP and SETTLED_SWAP stay on their digital nets, because the top has no SWAP pin to drive.
+asequencer [clock_d rst_n_d pin_d swap_req_d] [tail_d comp_d ready_d settled_d swap_d settled_swap_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 aoutputs [tail_d comp_d ready_d settled_d] [tail_drive comp_drive ready_monitor settled_monitor] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
