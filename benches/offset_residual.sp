@@ -34,32 +34,26 @@ save v(out) v(inp)
 let sweep_top = supply - 0.1
 let middle = supply/2
 
-* phase 0
+* phase 0, then phase 1: the plots dc1 and dc2 over the same input points
 alter vswap dc = 0
 dc vin 0.1 $&sweep_top 0.005
 let vos = v(out) - v(inp)
 meas dc vos_middle find vos when v(inp)=$&middle
-let phase_0 = vos_middle
-let const.vos_0 = vos
-
-* phase 1
 alter vswap dc = $&supply
 dc vin 0.1 $&sweep_top 0.005
 let vos = v(out) - v(inp)
 meas dc vos_middle find vos when v(inp)=$&middle
-let phase_1 = vos_middle
-let vos_1 = vos
 
 * mean of the two phases, point by point over the sweep
-let residual = (const.vos_0 + vos_1)/2
-let vos_mid_0_mv = 1000*phase_0
-let vos_mid_1_mv = 1000*phase_1
-let residual_mv = 500*(phase_0 + phase_1)
+let residual = (dc1.vos + dc2.vos)/2
+let vos_mid_0_mv = 1000*dc1.vos_middle
+let vos_mid_1_mv = 1000*dc2.vos_middle
+let residual_mv = (vos_mid_0_mv + vos_mid_1_mv)/2
 let residual_abs_mv = abs(residual_mv)
 let residual_shift_mv = 1000*(vecmax(residual) - vecmin(residual))
 let phase_step_mv = vos_mid_1_mv - vos_mid_0_mv
-let points_0 = length(const.vos_0)
-let points_1 = length(vos_1)
+let points_0 = length(dc1.vos)
+let points_1 = length(dc2.vos)
 echo "residual_points_0 = $&points_0"
 echo "residual_points_1 = $&points_1"
 echo "vos_mid_0_mv = $&vos_mid_0_mv"
