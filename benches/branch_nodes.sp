@@ -36,8 +36,8 @@ op
 let offset_uv = 1e6*(v(out) - v(inp))
 let left_p_gp_mv = 1000*(v(xdut.xsumming.left_p) - v(xdut.gp))
 let left_n_gn_mv = 1000*(v(xdut.xsumming.left_n) - v(xdut.gn))
-let pdm_pdp_mv = 1000*(v(xdut.pdm) - v(xdut.casn))
-let ndm_ndp_mv = 1000*(v(xdut.ndm) - v(xdut.casp))
+let pdm_pdp_mv = 1000*(v(xdut.pdm) - v(xdut.pdp))
+let ndm_ndp_mv = 1000*(v(xdut.ndm) - v(xdut.ndp))
 echo "offset_uv = $&offset_uv"
 echo "left_p_gp_mv = $&left_p_gp_mv"
 echo "left_n_gn_mv = $&left_n_gn_mv"

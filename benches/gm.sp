@@ -44,7 +44,7 @@ cload out mid 10p
 rload out mid 100k
 
 .control
-save v(out) v(inp) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn) v(xdut.casp) v(xdut.casn)
+save v(out) v(inp) v(thermal) v(xdut.xinput.csp) v(xdut.xinput.csn) v(xdut.ndp) v(xdut.pdp)
 let points = ceil(supply/0.025)
 let level_step = supply/points
 setplot const
@@ -95,12 +95,12 @@ wrdata gm_sweep.txt gain
 * should keep 4 UT of drain voltage there; the margins print what is left.
 alter vcm dc = 0
 op
-let const.pair_vsd_p_mv = 1000*(v(xdut.xinput.csp) - v(xdut.casn))
+let const.pair_vsd_p_mv = 1000*(v(xdut.xinput.csp) - v(xdut.pdp))
 let const.pair_margin_p_mv = const.pair_vsd_p_mv - 4000*v(thermal)
 destroy
 alter vcm dc = $&supply
 op
-let const.pair_vds_n_mv = 1000*(v(xdut.casp) - v(xdut.xinput.csn))
+let const.pair_vds_n_mv = 1000*(v(xdut.ndp) - v(xdut.xinput.csn))
 let const.pair_margin_n_mv = const.pair_vds_n_mv - 4000*v(thermal)
 destroy
 setplot const

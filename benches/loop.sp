@@ -41,9 +41,9 @@ rload out mid 100k
 let middle = supply/2
 alter vin dc = $&middle
 op
-let window_fold_p_mv = 1000*(v(vdd) - v(xdut.casp))
+let window_fold_p_mv = 1000*(v(vdd) - v(xdut.ndp))
 let window_cascode_p_mv = 1000*(v(xdut.casp) - v(xdut.gp))
-let window_fold_n_mv = 1000*v(xdut.casn)
+let window_fold_n_mv = 1000*v(xdut.pdp)
 let window_cascode_n_mv = 1000*(v(xdut.gn) - v(xdut.casn))
 echo "window_fold_p_mv = $&window_fold_p_mv"
 echo "window_cascode_p_mv = $&window_cascode_p_mv"
