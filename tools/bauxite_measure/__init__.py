@@ -3,8 +3,9 @@
 import math
 
 # The sweep's scale is v(inp), behind a 1 kOhm source resistor, so its ends land inside the asked
-# levels by the input current's drop (about 1 uV at ff_hot) as well as ngspice's rounding.
-END_TOLERANCE = 1e-5
+# levels by the input current's drop as well as ngspice's rounding. The input swap's junctions leak
+# about 12 nA at ff_hot, 12 uV there; 0.1 mV allows 100 nA.
+END_TOLERANCE = 1e-4
 
 
 class MeasureError(Exception):
