@@ -143,7 +143,7 @@ def deck(name):
 def fit_state(runner, state, vdd, log):
     """Block runs for one pin state; returns the model's parameters for that state and their sources."""
     tail, comp = STATES[state]
-    pins = {"tail": tail, "comp": comp}
+    pins = {"tail": tail, "comp": comp, "swap": 0}
     common = deck("common.sp")
     here = runner.folder / state
 
@@ -155,14 +155,14 @@ def fit_state(runner, state, vdd, log):
     name = f"buffer_op_{state}"
     op, seconds = run(name, common + deck("buffer_op.sp"), pins)
     log(f"run {name}: {seconds} s")
-    voltages = {key: need(op, key, name) for key in ("out_v", "casp_v", "ndm_v", "casn_v", "pdm_v")}
+    voltages = {key: need(op, key, name) for key in ("out_v", "casp_v", "casn_v")}
 
     # input core: Gm and tail current over the common mode
     nodes = bauxite_measure.read_sweep(here / "buffer_nodes.txt")
     levels = next(iter(nodes.values()))
     holders = []
-    for holder, node in (("ndp", "casp"), ("ndm", "ndm"), ("pdp", "casn"), ("pdm", "pdm")):
-        table = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in zip(levels, nodes[node]))
+    for holder in ("ndp", "ndm", "pdp", "pdm"):
+        table = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in zip(levels, nodes[holder]))
         holders.append(f"b{holder} {holder}_hold 0 v = pwl(v(cm), {table})")
     name = f"input_dc_{state}"
     _, seconds = run(name, common + deck("input_dc.sp") + "\n".join(holders) + "\n",

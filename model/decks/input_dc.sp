@@ -3,7 +3,7 @@
 * extracted core runs here as it is. The holders follow the common mode through
 * tables of the whole buffer's node voltages, which the fit script adds below.
 xbias vdd 0 iref tail_fast tail_slow vtail vsw vbn vcp vcn vabp vabn bauxite_bias
-xinput vdd 0 inp inn vtail vsw ndp ndm pdp pdm bauxite_input
+xinput vdd 0 inp inn vtail vsw ndp ndm pdp pdm ph0 ph0b ph1 ph1b bauxite_input
 vndp ndp ndp_hold 0
 vndm ndm ndm_hold 0
 vpdp pdp pdp_hold 0

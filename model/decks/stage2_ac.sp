@@ -4,13 +4,18 @@
 * a side on the pair of the run (path_n = 1 for the nMOS pair, 0 for the pMOS pair),
 * so V(out) is the transimpedance of that pair's path through the summing stage.
 xbias vdd 0 iref tail_fast tail_slow vtail vsw vbn vcp vcn vabp vabn bauxite_bias
-xsumming vdd 0 casp ndm casn pdm vbn vcp vcn vabp vabn gp gn bauxite_summing
+xsumming vdd 0 ndp ndm pdp pdm vbn vcp vcn vabp vabn gp gn casp casn ph0 ph0b ph1 ph1b bauxite_summing
 xoutput vdd 0 gp gn vabp vabn out tail_fast tail_slow bauxite_output
 xmiller vdd 0 out casp casn comp_fast comp_slow bauxite_miller
+
+* wire loads
+* The pair drains' route loads the fold nodes, the Miller capacitors' route the cascode sources.
+xwire_ndp ndp 0 cparasitic c=15f
 xwire_ndm ndm 0 cparasitic c=15f
+xwire_pdp pdp 0 cparasitic c=15f
 xwire_pdm pdm 0 cparasitic c=15f
-xwire_casp casp 0 cparasitic c=35f
-xwire_casn casn 0 cparasitic c=35f
+xwire_casp casp 0 cparasitic c=20f
+xwire_casn casn 0 cparasitic c=20f
 xwire_gp gp 0 cparasitic c=20f
 xwire_gn gn 0 cparasitic c=20f
 xwire_out out 0 cparasitic c=50f
@@ -18,9 +23,9 @@ cload out mid 10p
 rload out mid 100k
 
 * nMOS pair drains sink, pMOS pair drains source
-indp casp 0 dc {i_ndp} ac {0.5*path_n}
+indp ndp 0 dc {i_ndp} ac {0.5*path_n}
 indm ndm 0 dc {i_ndm} ac {0.5*path_n} 180
-ipdp vdd casn dc {i_pdp} ac {0.5*(1 - path_n)} 180
+ipdp vdd pdp dc {i_pdp} ac {0.5*(1 - path_n)} 180
 ipdm vdd pdm dc {i_pdm} ac {0.5*(1 - path_n)}
 
 * output servo
@@ -28,7 +33,7 @@ ipdm vdd pdm dc {i_pdm} ac {0.5*(1 - path_n)}
 bservo servo 0 v = v(mid) - v(out)
 rservo servo trim 1meg
 cservo trim 0 1
-gservo casp 0 trim 0 1e-4
+gservo ndp 0 trim 0 1e-4
 
 .control
 set wr_singlescale
