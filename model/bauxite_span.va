@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST);
-    inout VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST;
-    electrical VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST;
+module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST, SWAP);
+    inout VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST, SWAP;
+    electrical VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST, SWAP;
 
     // each pair's current (scaled by rscale), the same after its path through the summing
     // stage, the pole pair's derivative on each path, and the output's deviation from mid-supply
@@ -31,11 +31,22 @@ module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST);
     parameter real bump_low = 0.0 from (-1:inf);
     parameter real bump_fast = 0.0 from (-1:inf);
 
-    // input offset at the pMOS and nMOS ends
+    // input offset at the pMOS and nMOS ends, the part that keeps its sign in both phases
     parameter real vos_p_low = 0.0;
     parameter real vos_n_low = 0.0;
     parameter real vos_p_fast = 0.0;
     parameter real vos_n_fast = 0.0;
+
+    // the part that changes sign with SWAP, as it reads in phase 0
+    parameter real vos_swap_p_low = 0.0;
+    parameter real vos_swap_n_low = 0.0;
+    parameter real vos_swap_p_fast = 0.0;
+    parameter real vos_swap_n_fast = 0.0;
+
+    // one part's own mismatch offset in phase 0, not fitted
+    // The pairs, the top mirror and the fold sinks are all swapped, so all of it changes sign.
+    parameter real vos_part_p = 0.0;
+    parameter real vos_part_n = 0.0;
 
     // Miller capacitance, per COMP_FAST state
     parameter real cc_low = 4.5e-12 from (0:inf);
@@ -86,9 +97,9 @@ module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST);
     parameter real vpin = 0.02 from (0:inf);
     parameter real vsoft = 0.005 from (0:inf);
 
-    real supply, tail_state, comp_state, scale;
+    real supply, tail_state, comp_state, phase, polarity, scale;
     real itail, vswitch, vspread, vslope_p, vslope_n, bump;
-    real vcm, share, vos_p, vos_n, vos, vd, boost, id_n, id_p;
+    real vcm, share, vos_p, vos_n, vos_swap_p, vos_swap_n, vos_fixed, vos_swapped, vos, vd, boost, id_n, id_p;
     real cc, r1, a2, k_n, k_p, wd_n, wd_p, wz_n, wz_p, w0_n, w0_p, q_n, q_p;
     real vlow, vhigh, target, clip_high, clip_low, iout, isource;
 
@@ -118,6 +129,10 @@ module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST);
         tail_state = 0.5*(1 + tanh((V(TAIL_FAST, VSS) - 0.5*supply)/vpin));
         comp_state = 0.5*(1 + tanh((V(COMP_FAST, VSS) - 0.5*supply)/vpin));
 
+        // swap pin, a static choice of wiring: +1 in phase 0, -1 in phase 1
+        phase = 0.5*(1 + tanh((V(SWAP, VSS) - 0.5*supply)/vpin));
+        polarity = 1 - 2*phase;
+
         // reference diode, and the tail that follows it
         I(IREF, VSS) <+ V(IREF, VSS)/rref;
         scale = V(IREF, VSS)/(rref*iref_nominal);
@@ -137,7 +152,11 @@ module bauxite_span(VDD, VSS, INP, INN, OUT, IREF, TAIL_FAST, COMP_FAST);
         // argument for blend(blend(..), blend(..), share).
         vos_p = blend(vos_p_low, vos_p_fast, tail_state);
         vos_n = blend(vos_n_low, vos_n_fast, tail_state);
-        vos = blend(vos_p, vos_n, share);
+        vos_swap_p = blend(vos_swap_p_low, vos_swap_p_fast, tail_state) + vos_part_p;
+        vos_swap_n = blend(vos_swap_n_low, vos_swap_n_fast, tail_state) + vos_part_n;
+        vos_fixed = blend(vos_p, vos_n, share);
+        vos_swapped = blend(vos_swap_p, vos_swap_n, share);
+        vos = vos_fixed + polarity*vos_swapped;
         vd = V(INP, INN) + vos;
 
         // both pairs in weak inversion, each limited to its share of the tail

@@ -23,6 +23,7 @@ KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # pin states: tail_fast, comp_fast
 STATES = {"low": (0, 0), "fast": (1, 1), "split": (1, 0)}
+PHASES = (0, 1)
 LEVELS = ("bottom", "middle", "top")
 MILLER_PROBE_HZ = 100e3
 PATH_GAIN_HZ = 30e3
@@ -230,31 +231,48 @@ def fit_state(runner, state, vdd, log):
     swing_high = need(swing, "swing_high_v", name)
     sources["swing_low"] = sources["swing_high"] = name
 
-    # systematic offset from the follower's sweep
-    name = f"offset_{state}"
-    offset_deck = mode_deck(OFFSET_BENCH.read_text(), state)
-    _, seconds = run(name, offset_deck, {})
-    log(f"run {name}: {seconds} s")
-    offsets = bauxite_measure.read_sweep(here / "offset_sweep.txt")
-    vin = next(iter(offsets.values()))
-    vos = offsets["vos"]
-    if abs(vin[0] - 0.1) > 1e-3 or abs(vin[-1] - (vdd - 0.1)) > 1e-3:
-        raise FitError(f"{name} swept {vin[0]} to {vin[-1]} V, not 0.1 V to VDD - 0.1 V")
+    # offset from the follower's sweep in each phase
     # The follower's error holds the finite gain's share too, which the model adds by itself.
-    gain_p = paths["p"]["k"] * interpolate(vin[0], vcm, gm_p) * r1 * a2
-    gain_n = paths["n"]["k"] * interpolate(vin[-1], vcm, gm_n) * r1 * a2
-    vos_p = bauxite_measure.offset_at(vin[0], vin, vos) + (vin[0] - vdd / 2) / gain_p
-    vos_n = bauxite_measure.offset_at(vin[-1], vin, vos) + (vin[-1] - vdd / 2) / gain_n
-    sources["vos_p"] = sources["vos_n"] = name
+    ends = {}
+    for phase in PHASES:
+        name = f"offset_{state}_phase{phase}"
+        _, seconds = run(name, mode_deck(OFFSET_BENCH.read_text(), state, phase), {})
+        log(f"run {name}: {seconds} s")
+        vin, vos = follower_offset(here, name, vdd)
+        gain_p = paths["p"]["k"] * interpolate(vin[0], vcm, gm_p) * r1 * a2
+        gain_n = paths["n"]["k"] * interpolate(vin[-1], vcm, gm_n) * r1 * a2
+        ends[phase] = {
+            "follower_p": bauxite_measure.offset_at(vin[0], vin, vos),
+            "follower_n": bauxite_measure.offset_at(vin[-1], vin, vos),
+        }
+        ends[phase]["p"] = ends[phase]["follower_p"] + (vin[0] - vdd / 2) / gain_p
+        ends[phase]["n"] = ends[phase]["follower_n"] + (vin[-1] - vdd / 2) / gain_n
+
+    # the mean of the phases keeps its sign, half their difference changes it
+    offsets = {}
+    for end in ("p", "n"):
+        offsets[f"vos_{end}"] = 0.5 * (ends[0][end] + ends[1][end])
+        offsets[f"vos_swap_{end}"] = 0.5 * (ends[0][end] - ends[1][end])
+        sources[f"vos_{end}"] = sources[f"vos_swap_{end}"] = f"offset_{state}_phase0 and offset_{state}_phase1"
 
     parameters = {
         "itail": itail, "vswitch": vswitch, "vspread": vspread, "vslope_p": vslope_p, "vslope_n": vslope_n,
-        "bump": bump, "vos_p": vos_p, "vos_n": vos_n, "cc": cc, "r1": r1, "a2": a2, **path_parameters,
+        "bump": bump, **offsets, "cc": cc, "r1": r1, "a2": a2, **path_parameters,
         "swing_low": swing_low, "swing_high": swing_high, "idd": need(op, "idd_a", f"buffer_op_{state}"),
     }
     sources["idd"] = f"buffer_op_{state}"
     extra = {"fixture_gm_variation_pct": fixture_variation}
     return parameters, sources, extra
+
+
+def follower_offset(folder, name, vdd):
+    """The follower's sweep from the offset bench, checked to span 0.1 V to VDD - 0.1 V."""
+    offsets = bauxite_measure.read_sweep(folder / "offset_sweep.txt")
+    vin = next(iter(offsets.values()))
+    vos = offsets["vos"]
+    if abs(vin[0] - 0.1) > 1e-3 or abs(vin[-1] - (vdd - 0.1)) > 1e-3:
+        raise FitError(f"{name} swept {vin[0]} to {vin[-1]} V, not 0.1 V to VDD - 0.1 V")
+    return vin, vos
 
 
 def poles(frequency, fd, fz, f0, q):
@@ -326,8 +344,8 @@ def unwrap(degrees):
     return out
 
 
-def mode_deck(text, state):
-    """A bench deck set to one pin state, with its own include of the top removed."""
+def mode_deck(text, state, phase=0):
+    """A bench deck set to one pin state and phase, with its own include of the top removed."""
     tail, comp = STATES[state]
     lines = text.splitlines()
     if not lines[1].startswith(".include ../analog/bauxite_span.spice"):
@@ -335,7 +353,10 @@ def mode_deck(text, state):
     body = "\n".join(lines[2:])
     if body.count(".param fast=0") != 1 or body.count("rcomp mode comp_fast 1k") != 1:
         raise FitError("a bench deck no longer sets its mode by .param fast=0 and rcomp")
+    if body.count(".param swap=0") != 1:
+        raise FitError("a bench deck no longer sets its phase by .param swap=0")
     body = body.replace(".param fast=0", f".param fast={tail}")
+    body = body.replace(".param swap=0", f".param swap={phase}")
     if comp != tail:
         body = body.replace("rcomp mode comp_fast 1k", f"vcomp_split comp_split 0 {comp}\nrcomp comp_split comp_fast 1k")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
@@ -357,6 +378,23 @@ def loop_figures(runner, name, text, state):
     return {level: need(figures, f"ugb_hz_{level}", name) for level in LEVELS}, figures, seconds
 
 
+def with_model(text, card):
+    """A bench deck with the fitted model in place of the buffer."""
+    # the netlist defines bauxite_span as the extracted buffer, so the model stands under a name of its own
+    instance = "xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span"
+    if text.count(instance) != 1:
+        raise FitError("a bench deck no longer instantiates the buffer as xdut")
+    text = text.replace(instance, instance + "_model")
+    wrapper = "\n".join([
+        ".subckt bauxite_span_model VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST SWAP",
+        "nmodel VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST SWAP bauxite_span_fit",
+        ".ends bauxite_span_model",
+        card,
+    ])
+    lines = text.splitlines()
+    return "\n".join([lines[0], lines[1], wrapper] + lines[2:])
+
+
 def model_loop_deck(card):
     text = LOOP_BENCH.read_text()
     start = text.find("* output window at mid-supply")
@@ -365,19 +403,7 @@ def model_loop_deck(card):
         raise FitError("the loop bench's output window block was not found")
     # the window block probes transistor nodes that the model does not have
     text = text[:start] + text[end + len("destroy\n"):]
-    # the netlist defines bauxite_span as the extracted buffer, so the model stands under a name of its own
-    instance = "xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span"
-    if text.count(instance) != 1:
-        raise FitError("the loop bench no longer instantiates the buffer as xdut")
-    text = text.replace(instance, instance + "_model")
-    wrapper = "\n".join([
-        ".subckt bauxite_span_model VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST",
-        "nmodel VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST bauxite_span_fit",
-        ".ends bauxite_span_model",
-        card,
-    ])
-    lines = text.splitlines()
-    return "\n".join([lines[0], lines[1], wrapper] + lines[2:])
+    return with_model(text, card)
 
 
 def main():

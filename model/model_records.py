@@ -120,7 +120,7 @@ rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 vin source 0 {source}
 rin source inp 1k
-nbuffer vdd 0 inp out out iref tail_fast comp_fast bauxite_span_fit
+nbuffer vdd 0 inp out out iref tail_fast comp_fast 0 bauxite_span_fit
 {card}
 cload out mid 10p
 rload out mid 100k
@@ -233,7 +233,8 @@ def record_model(output):
     text = header("BAUXITE-SPAN model linearity, tt, follower with the 10 pF and 100 kOhm load",
                   "model-records", command, "tt",
                   [f"Input swept 0 V to {vdd} V in 1 mV steps in ngspice. The offset is fitted from {FIT_EDGE_V} V to",
-                   f"VDD - {FIT_EDGE_V} V; inputs outside that span are extrapolated and marked so below.", ""])
+                   f"VDD - {FIT_EDGE_V} V; inputs outside that span are extrapolated and marked so below.",
+                   "SWAP is held low, so the model runs in phase 0.", ""])
     for mode in MODES:
         result = linearity(WORK, card, vdd, mode)
         text += f"{mode} mode\n"
@@ -256,7 +257,7 @@ def record_model(output):
                   [f"Coherent sine of {SPECTRUM_CYCLES} cycles in {SPECTRUM_SAMPLES} samples, from VDD/2 - (VDD/2 - 50 mV)",
                    f"to VDD/2 + (VDD/2 - 50 mV), after five settling cycles. The outer 50 mV of each swing lie beyond the",
                    f"offset's fitted span ({FIT_EDGE_V} V from each rail) and are extrapolated. The model has no noise, so",
-                   "SNDR counts distortion and the simulator's own error only.", ""])
+                   "SNDR counts distortion and the simulator's own error only. SWAP is held low (phase 0).", ""])
     for mode in MODES:
         result = spectrum(WORK, card, vdd, mode)
         text += f"{mode} mode, tone {result['tone_hz']:.0f} Hz, amplitude {result['amplitude_v']:.3f} V\n"
