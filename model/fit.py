@@ -33,6 +33,11 @@ Q_MAX = 4
 INPUT_STEP_V = 1e-3
 SIMULATION_TIMEOUT_S = 900
 
+# swap check: a part's mismatch offset put into the model, and how far the model's follower may
+# then move from phase 0 to phase 1 otherwise than the transistors' follower less twice that offset
+CHECK_PART_V = 0.5e-3
+CHECK_TOLERANCE_V = 5e-6
+
 
 class FitError(Exception):
     pass
@@ -262,7 +267,8 @@ def fit_state(runner, state, vdd, log):
     }
     sources["idd"] = f"buffer_op_{state}"
     extra = {"fixture_gm_variation_pct": fixture_variation}
-    return parameters, sources, extra
+    followers = {(phase, end): ends[phase][f"follower_{end}"] for phase in PHASES for end in ("p", "n")}
+    return parameters, sources, extra, followers
 
 
 def follower_offset(folder, name, vdd):
@@ -363,9 +369,9 @@ def mode_deck(text, state, phase=0):
     return body
 
 
-def model_card(parameters):
+def model_card(parameters, **fixed):
     """The .model line: each low- and fast-state fit under its name in the Verilog-A source."""
-    values = {"iref_nominal": 1e-6}
+    values = {"iref_nominal": 1e-6, **fixed}
     for state in ("low", "fast"):
         for name, value in parameters[state].items():
             values[f"{name}_{state}"] = value
@@ -406,6 +412,18 @@ def model_loop_deck(card):
     return with_model(text, card)
 
 
+def model_followers(runner, card, state, vdd):
+    """The model's follower offset at both ends of the sweep, in each phase."""
+    followers = {}
+    for phase in PHASES:
+        name = f"offset_model_{state}_phase{phase}"
+        runner.run(name, mode_deck(with_model(OFFSET_BENCH.read_text(), card), state, phase), {}, subfolder=state)
+        vin, vos = follower_offset(runner.folder / state, name, vdd)
+        followers[(phase, "p")] = bauxite_measure.offset_at(vin[0], vin, vos)
+        followers[(phase, "n")] = bauxite_measure.offset_at(vin[-1], vin, vos)
+    return followers
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = number(environment("SIGNOFF_VDD"))
@@ -424,21 +442,24 @@ def main():
     parameters = {state: fitted[state][0] for state in STATES}
     values, card = model_card(parameters)
     (folder / "model_card.txt").write_text(f"* fitted at {corner}, vdd {vdd} V, by model/fit.py\n{card}\n")
+    _, check_card = model_card(parameters, vos_part_p=CHECK_PART_V, vos_part_n=CHECK_PART_V)
 
-    # whole-buffer and model loops
+    # whole-buffer and model loops, and the model's follower in each phase with a part's offset added
     with ThreadPoolExecutor(max_workers=3) as pool:
         buffer_jobs = {state: pool.submit(loop_figures, runner, f"loop_buffer_{state}", LOOP_BENCH.read_text(), state)
                        for state in STATES}
         model_jobs = {state: pool.submit(loop_figures, runner, f"loop_model_{state}", model_loop_deck(card), state)
                       for state in STATES}
+        follower_jobs = {state: pool.submit(model_followers, runner, check_card, state, vdd) for state in STATES}
         buffer = {state: job.result() for state, job in buffer_jobs.items()}
         model = {state: job.result() for state, job in model_jobs.items()}
+        followers = {state: job.result() for state, job in follower_jobs.items()}
 
     for message in messages:
         print(f"# {message}")
     print(f"# corner {corner}, vdd {vdd} V")
     for state in STATES:
-        fit, sources, extra = fitted[state]
+        fit, sources, extra, _ = fitted[state]
         for key, value in fit.items():
             print(f"# {state} {key} {value:.6g} from {sources[key]}")
         for key, value in extra.items():
@@ -464,6 +485,30 @@ def main():
     print(f"gbw_error_split_pct = {errors['split']:.4g}")
     print(f"gbw_error_low_pct = {errors['low']:.4g}")
     print(f"gbw_error_fast_pct = {errors['fast']:.4g}")
+
+    # The part's offset adds to the transistors' follower in phase 0 and subtracts in phase 1.
+    # The step between the phases is judged, since the offset's fit at one phase also carries the
+    # loop gain's fit (and the split state runs on the fast state's offsets).
+    worst = {phase: 0.0 for phase in PHASES}
+    worst_step = 0.0
+    for state in STATES:
+        transistors = fitted[state][3]
+        error = {}
+        for phase, end in followers[state]:
+            polarity = 1 - 2 * phase
+            error[(phase, end)] = followers[state][(phase, end)] - transistors[(phase, end)] - polarity * CHECK_PART_V
+        for phase in PHASES:
+            worst[phase] = max(worst[phase], abs(error[(phase, "p")]), abs(error[(phase, "n")]))
+        step = max(abs(error[(1, end)] - error[(0, end)]) for end in ("p", "n"))
+        worst_step = max(worst_step, step)
+        print(f"swap_step_error_{state}_uv = {1e6 * step:.4g}")
+    print(f"swap_offset_error_phase0_uv = {1e6 * worst[0]:.4g}")
+    print(f"swap_offset_error_phase1_uv = {1e6 * worst[1]:.4g}")
+    print(f"swap_step_error_uv = {1e6 * worst_step:.4g}")
+    if worst_step > CHECK_TOLERANCE_V:
+        raise FitError(f"with a part's {1e3 * CHECK_PART_V:g} mV offset added, the model's follower moves from phase 0 "
+                       f"to phase 1 {1e6 * worst_step:.4g} uV otherwise than the transistors', over the "
+                       f"{1e6 * CHECK_TOLERANCE_V:g} uV allowed")
 
 
 if __name__ == "__main__":
