@@ -23,6 +23,7 @@ KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # pin states: tail_fast, comp_fast
 STATES = {"low": (0, 0), "fast": (1, 1), "split": (1, 0)}
+PHASES = (0, 1)
 LEVELS = ("bottom", "middle", "top")
 MILLER_PROBE_HZ = 100e3
 PATH_GAIN_HZ = 30e3
@@ -31,6 +32,11 @@ FAR_WEIGHT = 0.3
 Q_MAX = 4
 INPUT_STEP_V = 1e-3
 SIMULATION_TIMEOUT_S = 900
+
+# swap check: a part's mismatch offset put into the model, and how far the model's follower may
+# then move from phase 0 to phase 1 otherwise than the transistors' follower less twice that offset
+CHECK_PART_V = 0.5e-3
+CHECK_TOLERANCE_V = 5e-6
 
 
 class FitError(Exception):
@@ -143,7 +149,7 @@ def deck(name):
 def fit_state(runner, state, vdd, log):
     """Block runs for one pin state; returns the model's parameters for that state and their sources."""
     tail, comp = STATES[state]
-    pins = {"tail": tail, "comp": comp}
+    pins = {"tail": tail, "comp": comp, "swap": 0}
     common = deck("common.sp")
     here = runner.folder / state
 
@@ -155,14 +161,14 @@ def fit_state(runner, state, vdd, log):
     name = f"buffer_op_{state}"
     op, seconds = run(name, common + deck("buffer_op.sp"), pins)
     log(f"run {name}: {seconds} s")
-    voltages = {key: need(op, key, name) for key in ("out_v", "casp_v", "ndm_v", "casn_v", "pdm_v")}
+    voltages = {key: need(op, key, name) for key in ("out_v", "casp_v", "casn_v")}
 
     # input core: Gm and tail current over the common mode
     nodes = bauxite_measure.read_sweep(here / "buffer_nodes.txt")
     levels = next(iter(nodes.values()))
     holders = []
-    for holder, node in (("ndp", "casp"), ("ndm", "ndm"), ("pdp", "casn"), ("pdm", "pdm")):
-        table = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in zip(levels, nodes[node]))
+    for holder in ("ndp", "ndm", "pdp", "pdm"):
+        table = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in zip(levels, nodes[holder]))
         holders.append(f"b{holder} {holder}_hold 0 v = pwl(v(cm), {table})")
     name = f"input_dc_{state}"
     _, seconds = run(name, common + deck("input_dc.sp") + "\n".join(holders) + "\n",
@@ -230,31 +236,49 @@ def fit_state(runner, state, vdd, log):
     swing_high = need(swing, "swing_high_v", name)
     sources["swing_low"] = sources["swing_high"] = name
 
-    # systematic offset from the follower's sweep
-    name = f"offset_{state}"
-    offset_deck = mode_deck(OFFSET_BENCH.read_text(), state)
-    _, seconds = run(name, offset_deck, {})
-    log(f"run {name}: {seconds} s")
-    offsets = bauxite_measure.read_sweep(here / "offset_sweep.txt")
-    vin = next(iter(offsets.values()))
-    vos = offsets["vos"]
-    if abs(vin[0] - 0.1) > 1e-3 or abs(vin[-1] - (vdd - 0.1)) > 1e-3:
-        raise FitError(f"{name} swept {vin[0]} to {vin[-1]} V, not 0.1 V to VDD - 0.1 V")
+    # offset from the follower's sweep in each phase
     # The follower's error holds the finite gain's share too, which the model adds by itself.
-    gain_p = paths["p"]["k"] * interpolate(vin[0], vcm, gm_p) * r1 * a2
-    gain_n = paths["n"]["k"] * interpolate(vin[-1], vcm, gm_n) * r1 * a2
-    vos_p = bauxite_measure.offset_at(vin[0], vin, vos) + (vin[0] - vdd / 2) / gain_p
-    vos_n = bauxite_measure.offset_at(vin[-1], vin, vos) + (vin[-1] - vdd / 2) / gain_n
-    sources["vos_p"] = sources["vos_n"] = name
+    ends = {}
+    for phase in PHASES:
+        name = f"offset_{state}_phase{phase}"
+        _, seconds = run(name, mode_deck(OFFSET_BENCH.read_text(), state, phase), {})
+        log(f"run {name}: {seconds} s")
+        vin, vos = follower_offset(here, name, vdd)
+        gain_p = paths["p"]["k"] * interpolate(vin[0], vcm, gm_p) * r1 * a2
+        gain_n = paths["n"]["k"] * interpolate(vin[-1], vcm, gm_n) * r1 * a2
+        ends[phase] = {
+            "follower_p": bauxite_measure.offset_at(vin[0], vin, vos),
+            "follower_n": bauxite_measure.offset_at(vin[-1], vin, vos),
+        }
+        ends[phase]["p"] = ends[phase]["follower_p"] + (vin[0] - vdd / 2) / gain_p
+        ends[phase]["n"] = ends[phase]["follower_n"] + (vin[-1] - vdd / 2) / gain_n
+
+    # the mean of the phases keeps its sign, half their difference changes it
+    offsets = {}
+    for end in ("p", "n"):
+        offsets[f"vos_{end}"] = 0.5 * (ends[0][end] + ends[1][end])
+        offsets[f"vos_swap_{end}"] = 0.5 * (ends[0][end] - ends[1][end])
+        sources[f"vos_{end}"] = sources[f"vos_swap_{end}"] = f"offset_{state}_phase0 and offset_{state}_phase1"
 
     parameters = {
         "itail": itail, "vswitch": vswitch, "vspread": vspread, "vslope_p": vslope_p, "vslope_n": vslope_n,
-        "bump": bump, "vos_p": vos_p, "vos_n": vos_n, "cc": cc, "r1": r1, "a2": a2, **path_parameters,
+        "bump": bump, **offsets, "cc": cc, "r1": r1, "a2": a2, **path_parameters,
         "swing_low": swing_low, "swing_high": swing_high, "idd": need(op, "idd_a", f"buffer_op_{state}"),
     }
     sources["idd"] = f"buffer_op_{state}"
     extra = {"fixture_gm_variation_pct": fixture_variation}
-    return parameters, sources, extra
+    followers = {(phase, end): ends[phase][f"follower_{end}"] for phase in PHASES for end in ("p", "n")}
+    return parameters, sources, extra, followers
+
+
+def follower_offset(folder, name, vdd):
+    """The follower's sweep from the offset bench, checked to span 0.1 V to VDD - 0.1 V."""
+    offsets = bauxite_measure.read_sweep(folder / "offset_sweep.txt")
+    vin = next(iter(offsets.values()))
+    vos = offsets["vos"]
+    if abs(vin[0] - 0.1) > 1e-3 or abs(vin[-1] - (vdd - 0.1)) > 1e-3:
+        raise FitError(f"{name} swept {vin[0]} to {vin[-1]} V, not 0.1 V to VDD - 0.1 V")
+    return vin, vos
 
 
 def poles(frequency, fd, fz, f0, q):
@@ -326,8 +350,8 @@ def unwrap(degrees):
     return out
 
 
-def mode_deck(text, state):
-    """A bench deck set to one pin state, with its own include of the top removed."""
+def mode_deck(text, state, phase=0):
+    """A bench deck set to one pin state and phase, with its own include of the top removed."""
     tail, comp = STATES[state]
     lines = text.splitlines()
     if not lines[1].startswith(".include ../analog/bauxite_span.spice"):
@@ -335,16 +359,19 @@ def mode_deck(text, state):
     body = "\n".join(lines[2:])
     if body.count(".param fast=0") != 1 or body.count("rcomp mode comp_fast 1k") != 1:
         raise FitError("a bench deck no longer sets its mode by .param fast=0 and rcomp")
+    if body.count(".param swap=0") != 1:
+        raise FitError("a bench deck no longer sets its phase by .param swap=0")
     body = body.replace(".param fast=0", f".param fast={tail}")
+    body = body.replace(".param swap=0", f".param swap={phase}")
     if comp != tail:
         body = body.replace("rcomp mode comp_fast 1k", f"vcomp_split comp_split 0 {comp}\nrcomp comp_split comp_fast 1k")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
     return body
 
 
-def model_card(parameters):
+def model_card(parameters, **fixed):
     """The .model line: each low- and fast-state fit under its name in the Verilog-A source."""
-    values = {"iref_nominal": 1e-6}
+    values = {"iref_nominal": 1e-6, **fixed}
     for state in ("low", "fast"):
         for name, value in parameters[state].items():
             values[f"{name}_{state}"] = value
@@ -357,6 +384,23 @@ def loop_figures(runner, name, text, state):
     return {level: need(figures, f"ugb_hz_{level}", name) for level in LEVELS}, figures, seconds
 
 
+def with_model(text, card):
+    """A bench deck with the fitted model in place of the buffer."""
+    # the netlist defines bauxite_span as the extracted buffer, so the model stands under a name of its own
+    instance = "xdut vdd 0 inp inn out iref tail_fast comp_fast swap bauxite_span"
+    if text.count(instance) != 1:
+        raise FitError("a bench deck no longer instantiates the buffer as xdut")
+    text = text.replace(instance, instance + "_model")
+    wrapper = "\n".join([
+        ".subckt bauxite_span_model VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST SWAP",
+        "nmodel VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST SWAP bauxite_span_fit",
+        ".ends bauxite_span_model",
+        card,
+    ])
+    lines = text.splitlines()
+    return "\n".join([lines[0], lines[1], wrapper] + lines[2:])
+
+
 def model_loop_deck(card):
     text = LOOP_BENCH.read_text()
     start = text.find("* output window at mid-supply")
@@ -365,19 +409,19 @@ def model_loop_deck(card):
         raise FitError("the loop bench's output window block was not found")
     # the window block probes transistor nodes that the model does not have
     text = text[:start] + text[end + len("destroy\n"):]
-    # the netlist defines bauxite_span as the extracted buffer, so the model stands under a name of its own
-    instance = "xdut vdd 0 inp inn out iref tail_fast comp_fast bauxite_span"
-    if text.count(instance) != 1:
-        raise FitError("the loop bench no longer instantiates the buffer as xdut")
-    text = text.replace(instance, instance + "_model")
-    wrapper = "\n".join([
-        ".subckt bauxite_span_model VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST",
-        "nmodel VDD VSS INP INN OUT IREF TAIL_FAST COMP_FAST bauxite_span_fit",
-        ".ends bauxite_span_model",
-        card,
-    ])
-    lines = text.splitlines()
-    return "\n".join([lines[0], lines[1], wrapper] + lines[2:])
+    return with_model(text, card)
+
+
+def model_followers(runner, card, state, vdd):
+    """The model's follower offset at both ends of the sweep, in each phase."""
+    followers = {}
+    for phase in PHASES:
+        name = f"offset_model_{state}_phase{phase}"
+        runner.run(name, mode_deck(with_model(OFFSET_BENCH.read_text(), card), state, phase), {}, subfolder=state)
+        vin, vos = follower_offset(runner.folder / state, name, vdd)
+        followers[(phase, "p")] = bauxite_measure.offset_at(vin[0], vin, vos)
+        followers[(phase, "n")] = bauxite_measure.offset_at(vin[-1], vin, vos)
+    return followers
 
 
 def main():
@@ -398,21 +442,24 @@ def main():
     parameters = {state: fitted[state][0] for state in STATES}
     values, card = model_card(parameters)
     (folder / "model_card.txt").write_text(f"* fitted at {corner}, vdd {vdd} V, by model/fit.py\n{card}\n")
+    _, check_card = model_card(parameters, vos_part_p=CHECK_PART_V, vos_part_n=CHECK_PART_V)
 
-    # whole-buffer and model loops
+    # whole-buffer and model loops, and the model's follower in each phase with a part's offset added
     with ThreadPoolExecutor(max_workers=3) as pool:
         buffer_jobs = {state: pool.submit(loop_figures, runner, f"loop_buffer_{state}", LOOP_BENCH.read_text(), state)
                        for state in STATES}
         model_jobs = {state: pool.submit(loop_figures, runner, f"loop_model_{state}", model_loop_deck(card), state)
                       for state in STATES}
+        follower_jobs = {state: pool.submit(model_followers, runner, check_card, state, vdd) for state in STATES}
         buffer = {state: job.result() for state, job in buffer_jobs.items()}
         model = {state: job.result() for state, job in model_jobs.items()}
+        followers = {state: job.result() for state, job in follower_jobs.items()}
 
     for message in messages:
         print(f"# {message}")
     print(f"# corner {corner}, vdd {vdd} V")
     for state in STATES:
-        fit, sources, extra = fitted[state]
+        fit, sources, extra, _ = fitted[state]
         for key, value in fit.items():
             print(f"# {state} {key} {value:.6g} from {sources[key]}")
         for key, value in extra.items():
@@ -438,6 +485,30 @@ def main():
     print(f"gbw_error_split_pct = {errors['split']:.4g}")
     print(f"gbw_error_low_pct = {errors['low']:.4g}")
     print(f"gbw_error_fast_pct = {errors['fast']:.4g}")
+
+    # The part's offset adds to the transistors' follower in phase 0 and subtracts in phase 1.
+    # The step between the phases is judged, since the offset's fit at one phase also carries the
+    # loop gain's fit (and the split state runs on the fast state's offsets).
+    worst = {phase: 0.0 for phase in PHASES}
+    worst_step = 0.0
+    for state in STATES:
+        transistors = fitted[state][3]
+        error = {}
+        for phase, end in followers[state]:
+            polarity = 1 - 2 * phase
+            error[(phase, end)] = followers[state][(phase, end)] - transistors[(phase, end)] - polarity * CHECK_PART_V
+        for phase in PHASES:
+            worst[phase] = max(worst[phase], abs(error[(phase, "p")]), abs(error[(phase, "n")]))
+        step = max(abs(error[(1, end)] - error[(0, end)]) for end in ("p", "n"))
+        worst_step = max(worst_step, step)
+        print(f"swap_step_error_{state}_uv = {1e6 * step:.4g}")
+    print(f"swap_offset_error_phase0_uv = {1e6 * worst[0]:.4g}")
+    print(f"swap_offset_error_phase1_uv = {1e6 * worst[1]:.4g}")
+    print(f"swap_step_error_uv = {1e6 * worst_step:.4g}")
+    if worst_step > CHECK_TOLERANCE_V:
+        raise FitError(f"with a part's {1e3 * CHECK_PART_V:g} mV offset added, the model's follower moves from phase 0 "
+                       f"to phase 1 {1e6 * worst_step:.4g} uV otherwise than the transistors', over the "
+                       f"{1e6 * CHECK_TOLERANCE_V:g} uV allowed")
 
 
 if __name__ == "__main__":
