@@ -14,3 +14,4 @@ C {devices/opin.sym} 110 0 0 0 {name=p5 lab=net_out}
 C {devices/ipin.sym} -110 0 0 0 {name=p6 lab=net_iref}
 C {devices/ipin.sym} -110 40 0 0 {name=p7 lab=net_tail_fast}
 C {devices/ipin.sym} -110 60 0 0 {name=p8 lab=net_comp_fast}
+C {devices/ipin.sym} -110 80 0 0 {name=p9 lab=net_swap}
