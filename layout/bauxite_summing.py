@@ -9,17 +9,25 @@ from drawing import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TAP_NAMES, Canv
 # Devices
 # name: type, drain, gate, source, body, total W (um), L (um), fingers
 DEVICES = {
+    "XFP0L": ("pmos", "NDM", "PH1", "casp_left", "VDD", 64, 0.13, 4),
+    "XFP0R": ("pmos", "NDP", "PH1", "CASP", "VDD", 64, 0.13, 4),
+    "XFP1L": ("pmos", "NDP", "PH0", "casp_left", "VDD", 64, 0.13, 4),
+    "XFP1R": ("pmos", "NDM", "PH0", "CASP", "VDD", 64, 0.13, 4),
+    "XFN0L": ("nmos", "PDM", "PH1B", "casn_left", "VSS", 32, 0.13, 2),
+    "XFN0R": ("nmos", "PDP", "PH1B", "CASN", "VSS", 32, 0.13, 2),
+    "XFN1L": ("nmos", "PDP", "PH0B", "casn_left", "VSS", 32, 0.13, 2),
+    "XFN1R": ("nmos", "PDM", "PH0B", "CASN", "VSS", 32, 0.13, 2),
     "XMS1": ("pmos", "NDM", "left_p", "VDD", "VDD", 96, 0.75, 16),
     "XMS2": ("pmos", "NDP", "left_p", "VDD", "VDD", 96, 0.75, 16),
-    "XMC1": ("pmos", "left_p", "VCP", "NDM", "VDD", 160, 1, 16),
-    "XMC2": ("pmos", "GP", "VCP", "NDP", "VDD", 160, 1, 16),
+    "XMC1": ("pmos", "left_p", "VCP", "casp_left", "VDD", 160, 1, 16),
+    "XMC2": ("pmos", "GP", "VCP", "CASP", "VDD", 160, 1, 16),
     "XMFP": ("pmos", "left_m", "VABP", "left_p", "left_p", 60, 1, 6),
     "XMFN": ("nmos", "left_p", "VABN", "left_m", "VSS", 20, 1, 2),
     "XMFL": ("nmos", "left_m", "VABN", "left_n", "VSS", 40, 1, 4),
     "XLP": ("pmos", "left_p", "VDD", "VDD", "VDD", 4, 0.13, 1),
     "XLN": ("nmos", "left_n", "VSS", "VSS", "VSS", 4, 0.13, 1),
-    "XMD1": ("nmos", "left_n", "VCN", "PDM", "VSS", 160, 2, 16),
-    "XMD2": ("nmos", "GN", "VCN", "PDP", "VSS", 160, 2, 16),
+    "XMD1": ("nmos", "left_n", "VCN", "casn_left", "VSS", 160, 2, 16),
+    "XMD2": ("nmos", "GN", "VCN", "CASN", "VSS", 160, 2, 16),
     "XMB1": ("nmos", "PDM", "VBN", "VSS", "VSS", 89.6, 4.48, 8),
     "XMB2": ("nmos", "PDP", "VBN", "VSS", "VSS", 89.6, 4.48, 8),
 }
@@ -39,24 +47,48 @@ NMOS_ROWS = [
 FLOATING_ROW = [(6, "A", {"A": "XMFP"}), (2, "ABB", {"A": "XMFN", "B": "XMFL"})]
 PMOS_ROWS = [
     [(16, "A", {"A": "XMC1"}), (1, "A", {"A": "XLP"})],
-    [(16, "A", {"A": "XMC2"})],
+    [(4, "ABCD", {"A": "XFP0L", "B": "XFP1R", "C": "XFP1L", "D": "XFP0R"}), (16, "A", {"A": "XMC2"})],
     [(2, "ABBAABBAABBAABBA", {"A": "XMS1", "B": "XMS2"})],
 ]
 LEFT_ROWS, RIGHT_ROWS = {"XMD1", "XMC1"}, {"XMD2", "XMC2"}
 
+# Fold swap
+# Each set of four is mirrored about its middle (phase 0 outside, phase 1 inside), so both
+# phases have the same centroid and each left switch the same surroundings as its right twin.
+# The top set sits beside the output-side cascode, over the diode-side one and under the mirror.
+# The bottom set fills the free corner beside the floating source, on the sink block's top strip
+# and over the diode-side bottom cascode; its left tap edge is set here (um).
+FOLD_SWAP_ROW = [(2, "ABCD", {"A": "XFN0L", "B": "XFN1R", "C": "XFN1L", "D": "XFN0R"})]
+FOLD_SWAP_LEFT = 10.0
+
 # Tracks over the active area, lowest first
 # Left-branch nets, then the rail, then the output side, so the rail lies between NDM and NDP
 # in the mirror row and PDM and PDP in the sink rows.
-TRACK_ORDER = ["NDM", "PDM", "left_p", "left_m", "left_n", "VDD", "VSS", "NDP", "PDP", "GP", "GN"]
+TRACK_ORDER = ["casp_left", "casn_left", "NDM", "PDM", "left_p", "left_m", "left_n", "VDD", "VSS", "NDP", "PDP",
+               "CASP", "CASN", "GP", "GN"]
 
 # Trunk columns on each side, nearest first; nets that share a column do not overlap in height
 # A net of one row alone (left_m) gets no trunk and is joined along its track.
-LEFT = [["NDM", "PDM"], ["left_p", "VBN"], ["left_n", "VCP"], ["VCN", "VABP"], ["VABN"]]
-RIGHT = [["NDP", "PDP"], ["GP", "GN"]]
+LEFT = [["NDM", "PDM"], ["left_p", "VBN"], ["left_n", "VCP"], ["VCN", "VABP", "PH1B", "PH1"], ["VABN", "PH0B", "PH0"]]
+RIGHT = [["NDP", "PDP", "CASN", "CASP"], ["GP", "GN"]]
 
-# The Miller nodes and the output gates get narrow lines to keep their wiring capacitance down.
-NARROW = {"NDP", "PDP", "GP", "GN"}
-PORTS = ["VDD", "VSS", "NDP", "NDM", "PDP", "PDM", "VBN", "VCP", "VCN", "VABP", "VABN", "GP", "GN"]
+# Risers: Metal3 inside the block from a fold-swap set's track to the nearest track of the same net
+# that it crosses, (net, device of the set, x from the set's middle in um). The sets' own tracks end
+# at their groups, so the fold nodes reach their trunks through the mirror and the sinks, both sides alike.
+RISERS = [
+    ("casp_left", "XFP0L", -4.0),
+    ("NDM", "XFP0L", -1.0),
+    ("NDP", "XFP0R", 1.0),
+    ("casn_left", "XFN0L", -3.0),
+    ("PDM", "XFN0L", -1.0),
+    ("PDP", "XFN0R", 1.0),
+]
+
+# The fold nodes, the cascode sources and the output gates get narrow lines to keep their wiring
+# capacitance down, and the fold nodes of both sides get the same width for the two phases.
+NARROW = {"NDM", "NDP", "PDM", "PDP", "casp_left", "CASP", "casn_left", "CASN", "GP", "GN"}
+PORTS = ["VDD", "VSS", "NDP", "NDM", "PDP", "PDM", "VBN", "VCP", "VCN", "VABP", "VABN", "GP", "GN",
+         "CASP", "CASN", "PH0", "PH0B", "PH1", "PH1B"]
 
 # Spacings (um)
 UNIT_GAP = 0.4
@@ -67,6 +99,8 @@ WELL_GAP = 3.0
 TRUNK_WIDTH, NARROW_WIDTH, TRUNK_PITCH, TRUNK_OFFSET = 0.8, 0.4, 1.8, 2.5
 TRACK_WIDTH, NARROW_TRACK = 0.8, 0.4
 SHARED_GAP = 1.5
+# a port trunk is at least this long, so that a single strap still gets a pin and a landing
+MIN_TRUNK = 1.0
 
 
 def unit_size(fingers, width, length):
@@ -160,6 +194,10 @@ def draw_row(core, row, base, x_left=None):
     return row_top, taps
 
 
+# active edges of the group that holds each device, for the risers
+EDGES = {}
+
+
 def draw_group(core, group, x, base, row_top, y_active, tracks, straps, bar):
     fingers, pattern, letters = group
     kind, rail = group_kind(group), group_body(group)
@@ -177,6 +215,9 @@ def draw_group(core, group, x, base, row_top, y_active, tracks, straps, bar):
         drawn.append((name, strips, gates))
         right_edge = x + core.width_of(cell)
         x = right_edge + UNIT_GAP
+
+    for name in group_devices(group):
+        EDGES[name] = (left_edge, right_edge)
 
     # one implant over the group, since the PCells' own pSD leaves pSD.b gaps
     if kind == "pmos":
@@ -281,6 +322,8 @@ def draw_trunks(core, extent):
                     core.via2(x, y)
                 low = min(y - width / 2 for y, width, *_ in joins)
                 high = max(y + width / 2 for y, width, *_ in joins)
+                if net in PORTS and high - low < MIN_TRUNK:
+                    low, high = (low + high - MIN_TRUNK) / 2, (low + high + MIN_TRUNK) / 2
                 for other_low, other_high, other in spans:
                     if low < other_high + 1.5 and other_low < high + 1.5:
                         sys.exit(f"trunks {other} and {net} overlap in their column")
@@ -301,6 +344,35 @@ def draw_trunks(core, extent):
         core.box(METAL2, min(join[2] for join in joins), y - width / 2, max(join[3] for join in joins), y + width / 2)
 
 
+def draw_risers(core):
+    """Each fold-swap set's internal nets taken off their trunks and joined on Metal3 to the nearest track."""
+    for net, device, offset in RISERS:
+        edges = EDGES[device]
+        x = nm((edges[0] + edges[1]) / 2 + offset) / 1000
+        own = [join for join in core.joins[net] if join[2:] == edges]
+        rest = [join for join in core.joins[net] if join[2:] != edges]
+        if len(own) != 1:
+            sys.exit(f"{net} has {len(own)} tracks in the group of {device}")
+        y, width, left, right = own[0]
+        core.box(METAL2, left, y - width / 2, right, y + width / 2)
+
+        # the nearest other track that the riser crosses; a net with no trunk leaves the trunks altogether
+        crossed = [join for join in rest if join[2] + 0.3 <= x <= join[3] - 0.3]
+        if not crossed or not left + 0.3 <= x <= right - 0.3:
+            sys.exit(f"the {net} riser at x = {x} misses a track")
+        target = min(crossed, key=lambda join: abs(join[0] - y))
+        trunked = any(net in column for columns in (LEFT, RIGHT) for column in columns)
+        if trunked:
+            core.joins[net] = rest
+        else:
+            del core.joins[net]
+            for other_y, other_width, other_left, other_right in rest:
+                core.box(METAL2, other_left, other_y - other_width / 2, other_right, other_y + other_width / 2)
+        for end in (y, target[0]):
+            core.via2(x, end)
+        core.box(METAL3, x - NARROW_WIDTH / 2, min(y, target[0]), x + NARROW_WIDTH / 2, max(y, target[0]))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: bauxite_summing.py OUTPUT.gds")
@@ -309,7 +381,7 @@ def main():
 
     # sizes must add up to the table
     check_fingers(DEVICES, 5, 7)
-    groups = [group for row in NMOS_ROWS + [FLOATING_ROW] + PMOS_ROWS for group in row]
+    groups = [group for row in NMOS_ROWS + [FLOATING_ROW, FOLD_SWAP_ROW] + PMOS_ROWS for group in row]
     for name, (*_, fingers) in DEVICES.items():
         drawn = sum(group[0] for group in groups for device in group_devices(group) if device == name)
         if drawn != fingers:
@@ -319,7 +391,13 @@ def main():
     n_top, n_extent, n_strips = draw_block(core, "nmos", NMOS_ROWS, 0.0)
     floating_base = n_top + BLOCK_GAP
     floating_top, floating_taps = draw_row(core, FLOATING_ROW, floating_base, n_extent[0])
-    p_top, p_extent, p_strips = draw_block(core, "pmos", PMOS_ROWS, floating_top + 2.0 + WELL_GAP)
+    p_base = floating_top + 2.0 + WELL_GAP
+
+    # bottom fold swap on the sink block's top strip, clear of the top block's well
+    swap_top, _ = draw_row(core, FOLD_SWAP_ROW, n_top + STRIP_GAP, FOLD_SWAP_LEFT)
+    if p_base - 1.0 - swap_top < 0.31:
+        sys.exit(f"the bottom fold swap ends {p_base - 1.0 - swap_top:.2f} um from the top block's well")
+    p_top, p_extent, p_strips = draw_block(core, "pmos", PMOS_ROWS, p_base)
 
     # the floating source's substrate taps down to the sink block's top strip
     for kind, rail, tap_left, tap_right in floating_taps:
@@ -327,6 +405,7 @@ def main():
             for tap_x in (tap_left, tap_right - 1.0):
                 core.box(METAL1, tap_x + 0.08, n_strips[-1] + 0.5, tap_x + 0.92, floating_base)
 
+    draw_risers(core)
     draw_trunks(core, (min(n_extent[0], p_extent[0]) - 1.0, max(n_extent[1], p_extent[1]) + 1.0))
 
     # rail labels on the outer tap strips
