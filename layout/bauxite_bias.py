@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import METAL1, METAL2, Canvas, UnitRows, check_fingers, load_kit, nm  # noqa: E402
+from drawing import METAL1, METAL2, METAL3, Canvas, UnitRows, check_fingers, load_kit, nm  # noqa: E402
 
 # Devices
 # name: type, drain, gate, source, total W (um), L (um), fingers
@@ -32,7 +32,8 @@ DEVICES = {
     "XMB5": ("nmos", "segment_b", "TAIL_FAST", "stack_n", 1, 0.13, 1),
     "XMB7": ("nmos", "segment_b", "TAIL_SLOW", "VSS", 1, 0.13, 1),
     "XMK2": ("nmos", "VBN", "VBN", "VSS", 9, 4.48, 1),
-    "XMN2": ("nmos", "VCN", "VCN", "cascode_n", 12, 2, 2),
+    "XMN2": ("nmos", "VCN", "VCN", "switch_n", 12, 2, 2),
+    "XMN8": ("nmos", "switch_n", "VDD", "cascode_n", 2, 0.13, 1),
     "XMN3": ("nmos", "cascode_n", "VCN", "VSS", 0.9, 1.9, 1),
     "XMN4": ("nmos", "cascode_n", "segment_n", "VSS", 0.9, 0.95, 1),
     "XMB2": ("nmos", "VABN", "VABN", "stack_n", 2.96, 1, 1),
@@ -46,7 +47,8 @@ DEVICES = {
     "XMB1": ("pmos", "VABN", "VBP", "VDD", 18.96, 2, 2),
     "XMQ3": ("pmos", "cascode_p", "VCP", "VDD", 1.6, 1.2, 1),
     "XMQ5": ("pmos", "cascode_p", "segment_p", "VDD", 3.2, 1.2, 1),
-    "XMQ4": ("pmos", "VCP", "VCP", "cascode_p", 7.86, 1, 1),
+    "XMQ4": ("pmos", "VCP", "VCP", "switch_p", 7.86, 1, 1),
+    "XMQ9": ("pmos", "cascode_p", "VSS", "switch_p", 4, 0.13, 1),
     "XMA3": ("pmos", "stack_p", "stack_p", "VDD", 0.7, 0.26, 1),
     "XMA5": ("pmos", "stack_p", "segment_a", "VDD", 4, 0.2, 1),
     "XMG2": ("pmos", "segment", "TAIL_SLOW", "IREF", 1, 0.13, 1),
@@ -80,13 +82,13 @@ MASTER_STRAPS = ["IREF", "segment", "VSS"]
 
 NMOS_ROWS = [
     [("XMG1", 1), ("XMG3", 1), ("XMQ6", 1), ("XMN5", 1), ("XMN7", 1), ("XMA6", 1), ("XMB5", 1), ("XMB7", 1)],
-    [("XMK2", 1), ("XMN2", 2), ("XMN3", 1), ("XMN4", 1), ("XMB2", 1), ("XMB3", 1), ("XMB4", 1)],
+    [("XMK2", 1), ("XMN2", 2), ("XMN8", 1), ("XMN3", 1), ("XMN4", 1), ("XMB2", 1), ("XMB3", 1), ("XMB4", 1)],
 ]
 # the VBP mirror common-centroid, its diode XMP3 in the middle
 PMOS_ROWS = [
     [("XMB1", 1), ("XMN1", 1), ("XMK1", 1), ("XMP3", 1), ("XMP3", 1), ("XMK1", 1), ("XMN1", 1), ("XMB1", 1)],
     [("XMT3", 1)] * 4,
-    [("XMQ3", 1), ("XMQ5", 1), ("XMQ4", 1), ("XMA3", 1), ("XMA5", 1)],
+    [("XMQ3", 1), ("XMQ5", 1), ("XMQ9", 1), ("XMQ4", 1), ("XMA3", 1), ("XMA5", 1)],
     [("XMG2", 1), ("XMQ7", 1), ("XMQ8", 1), ("XMN6", 1), ("XMA7", 1), ("XMA8", 1), ("XMB6", 1)],
 ]
 STACK_ROWS = [[("XMA4", 1)]]
@@ -105,6 +107,13 @@ RIGHT = ["VBN", "VCN", "VABN", "cascode_n", "segment_n", "stack_n", "segment_b",
          "stack_p", "segment_a", "VDD"]
 NAMES = {"VSSM": "VSS"}
 PORTS = ["VDD", "VSS", "IREF", "TAIL_FAST", "TAIL_SLOW", "VTAIL", "VSW", "VBN", "VCP", "VCN", "VABP", "VABN"]
+
+# Nets of one row, joined along their track with no trunk
+ROW_NETS = ["switch_p", "switch_n"]
+
+# The replica switch XMQ9 has its gate on VSS in a pMOS row. A Metal3 riser takes it down to the
+# nMOS block's top tap strip, at this x (um), so that the VSS trunk keeps its height.
+VSS_RISER = -1.0
 
 BLOCK_GAP = 3.0
 WELL_GAP = 5.0
@@ -177,6 +186,33 @@ def draw_divider(rows, base):
     return levels["VSS"] + 0.6, (left, right)
 
 
+def draw_row_net(rows, net):
+    """A net of one row: its track across the row, with no trunk."""
+    joins = rows.joins.pop(net, None)
+    if not joins or len({y for y, *_ in joins}) != 1:
+        sys.exit(f"net {net} is not in exactly one row")
+    for y, width, left, right in joins:
+        rows.canvas.box(METAL2, left, y - width / 2, right, y + width / 2)
+
+
+def draw_vss_riser(rows, straps, strip):
+    """The pMOS rows' VSS gate strap taken off the VSS trunk and dropped to the tap strip at y = strip."""
+    core = rows.canvas
+    if len(straps) != 1:
+        sys.exit(f"the pMOS rows have {len(straps)} VSS straps, where the riser expects one")
+    del rows.joins["VSS"][-1]
+    y, width, left, right = straps[0]
+    if not left + 0.3 <= VSS_RISER <= right - 0.3:
+        sys.exit(f"the VSS riser at x = {VSS_RISER} misses its strap")
+    core.box(METAL2, left, y - width / 2, right, y + width / 2)
+    core.via2(VSS_RISER, y)
+    # the Metal2 between the two vias is a pad of its own, so it gets the minimum area (M2.d)
+    core.via2(VSS_RISER, strip + 0.5)
+    core.via1(VSS_RISER, strip + 0.5)
+    core.box(METAL2, VSS_RISER - 0.2, strip + 0.3, VSS_RISER + 0.2, strip + 0.7)
+    core.box(METAL3, VSS_RISER - 0.2, strip + 0.5, VSS_RISER + 0.2, y)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: bauxite_bias.py OUTPUT.gds")
@@ -189,12 +225,16 @@ def main():
     divider_top, divider_extent = draw_divider(rows, 0.0)
     masters = [([(MASTER_LETTERS[letter], 1) for letter in row], MASTER_TRACKS, MASTER_STRAPS) for row in MASTER_ROWS]
     n_top, n_extent, n_strips = rows.draw_block("nmos", masters + NMOS_ROWS, divider_top + BLOCK_GAP, 0.0, "VSS")
+    gates_on_vss = len(rows.joins["VSS"])
     p_top, p_extent, p_strips = rows.draw_block("pmos", PMOS_ROWS, n_top + BLOCK_GAP, 0.0, "VDD")
+    draw_vss_riser(rows, rows.joins["VSS"][gates_on_vss:], n_strips[-1])
     s_top, s_extent, s_strips = rows.draw_block("pmos", STACK_ROWS, p_top + WELL_GAP, 0.0, "stack_p")
     rows.check_fingers()
 
     left_edge = min(extent[0] for extent in (divider_extent, n_extent, p_extent, s_extent)) - 1.0
     right_edge = max(extent[1] for extent in (divider_extent, n_extent, p_extent, s_extent)) + 1.0
+    for net in ROW_NETS:
+        draw_row_net(rows, net)
     missing = rows.draw_trunks(LEFT, RIGHT, left_edge, right_edge, PORTS, NAMES)
     if missing:
         sys.exit(f"nets {missing} have no trunk")
