@@ -101,6 +101,9 @@ TRACK_WIDTH, NARROW_TRACK = 0.8, 0.4
 SHARED_GAP = 1.5
 # a port trunk is at least this long, so that a single strap still gets a pin and a landing
 MIN_TRUNK = 1.0
+# The fold nodes now leave the stage through the mirror and the sinks, so their trunks are extended
+# to the heights (um) where the assembled buffer lands them.
+LANDINGS = {"NDM": 105.0, "NDP": 115.0, "PDM": 40.0}
 
 
 def unit_size(fingers, width, length):
@@ -324,6 +327,8 @@ def draw_trunks(core, extent):
                 high = max(y + width / 2 for y, width, *_ in joins)
                 if net in PORTS and high - low < MIN_TRUNK:
                     low, high = (low + high - MIN_TRUNK) / 2, (low + high + MIN_TRUNK) / 2
+                if net in LANDINGS:
+                    low, high = min(low, LANDINGS[net] - 0.5), max(high, LANDINGS[net] + 0.5)
                 for other_low, other_high, other in spans:
                     if low < other_high + 1.5 and other_low < high + 1.5:
                         sys.exit(f"trunks {other} and {net} overlap in their column")
