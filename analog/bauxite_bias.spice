@@ -39,8 +39,9 @@ XMQ1 VCP IREF VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMQ2 VCP segment VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
 XMQ3 cascode_p VCP VDD VDD sg13_lv_pmos w=1.6u l=1.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMQ4 VCP VCP switch_p VDD sg13_lv_pmos w=7.86u l=1u ng=1 as=2.672p ad=2.672p ps=16.4u pd=16.4u
-* copy of a conducting top fold-swap switch at the cascodes' current density, so the
-* switch's drop comes out of the cascodes' window and not out of the mirror's V_SD
+* copy of a conducting top fold-swap switch, so the switch's drop comes out of the cascodes'
+* window and not out of the mirror's V_SD. It runs at twice the fold switches' density and puts
+* back about 1 mV more than they drop, which the mirror's V_SD loses to the chain's own shift.
 XMQ9 cascode_p VSS switch_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMQ5 cascode_p segment_p VDD VDD sg13_lv_pmos w=3.2u l=1.2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMQ6 segment_p TAIL_FAST VCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,7 +53,7 @@ XMQ8 segment_p TAIL_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * its drain voltage at VCM = 0
 XMN1 VCN VBP VDD VDD sg13_lv_pmos w=18.96u l=2u ng=2 as=6.446p ad=3.602p ps=39.28u pd=19.72u
 XMN2 VCN VCN switch_n VSS sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* copy of a conducting bottom fold-swap switch, for the fold sinks' V_DS
+* copy of a conducting bottom fold-swap switch, for the fold sinks' V_DS, likewise
 XMN8 switch_n VDD cascode_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN3 cascode_n VCN VSS VSS sg13_lv_nmos w=0.9u l=1.9u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMN4 cascode_n segment_n VSS VSS sg13_lv_nmos w=0.9u l=0.95u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u

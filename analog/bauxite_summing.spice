@@ -3,16 +3,17 @@
 
 * fold swap, top
 * PH1 low joins NDM to the diode-side cascode and NDP to the output-side one, PH0 low the
-* other way round. A switch carries its cascode's whole current, up to 41 uA in fast mode; at
-* 32/0.13 um it drops about 3 mV there, which the copy in the top cascode-bias chain puts
-* back on the mirror's drains. The Miller capacitors land on CASP, behind the switches.
+* other way round. A switch carries its cascode's whole current, about 33 uA in fast mode, and
+* drops at most 1.8 mV (ss_hot). At 32/0.13 um the on-resistance in series with the cascode cost
+* 0.3 dB of DC gain at ff, 1.08 V, 105 C in fast mode; wider, the off switches' leakage costs it in
+* low mode. The Miller capacitors land on CASP, behind the switches.
 XFP0L NDM PH1 casp_left VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XFP0R NDP PH1 CASP VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XFP1L NDP PH0 casp_left VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XFP1R NDM PH0 CASP VDD sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 
 * fold swap, bottom
-* the same for the fold sinks, with the nMOS at half the width for the same drop
+* the same for the fold sinks, the nMOS at half the width, at most 1.1 mV
 XFN0L PDM PH1B casn_left VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XFN0R PDP PH1B CASN VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XFN1L PDP PH0B casn_left VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
