@@ -293,3 +293,18 @@ Offset sweep that fell short of its own ends
 --------------------------------------------
 
 The first runs of offset_systematic at ff_hot gave no value: the offset measurement stopped with "sweep 0.10000061856 to 1.2199987978 V does not reach 0.1 to 1.22 V". The sweep's scale is v(inp), which sits behind the bench's 1 kOhm source resistor, and at ff_hot the input current (about 1 nA) moves it about 1 uV inside the asked ends, while the measurement allowed 1 uV for ngspice's rounding alone. The allowance is now 10 uV, and a test case with ends 0.6 and 1.2 uV inside passes, where it failed with the old allowance; a sweep 1 mV short still fails.
+
+Input swap gates that width could not speed up
+----------------------------------------------
+
+The input swap's gates on INN sit in the follower's loop with the pairs' gates behind them, and the first cut (transmission gates of 96/32 um, pMOS wells on the pair-gate side) took 1.06 dB of gain margin and 3.25 deg of phase margin at ss_cold in fast mode on the schematic, against 0.5 dB and 2 deg in the plan's budget for both swap networks (loop bench, 12.65 dB and 60.06 deg without the networks). With the fold swap made ideal the input swap alone cost 0.97 dB, and an ideal 300 Ohm resistor in its place 0.78 dB, which a 100 Ohm resistor brought to 0.33 dB. Near mid-supply at ss_cold the pMOS carries the gate, and putting its well on the pair-gate side took it from 738 to 304 Ohm, but wider gates did not help: the conducting gate's channel charge sits on the pair-gate node and grows with the width, so the gates on INN at 144, 192 and 288 um of pMOS lost 0.91, 0.88 and 1.09 dB. The gates on INP are outside the loop, and halving them changed nothing. The gates on INN were kept at 192/64 um and those on INP at 96/32 um, which lose 0.81 dB and 2.46 deg together with the fold swap (11.85 dB, 57.6 deg). The budget is not met, and a lower resistance needs a gate drive above the rails, which the buffer does not have. The locked gain margin row still holds (see the design review, section "Chopped mode").
+
+Fold swap that took the DC gain at ff, 1.08 V, 105 C
+----------------------------------------------------
+
+With fold switches of 32/0.13 um (pMOS) and 16/0.13 um (nMOS) and their copies in the cascode-bias chains, dc_gain_ff_low fell from 70.18 to 69.85 dB in fast mode and from 70.57 to 70.37 dB in low mode on the schematic. The copies kept the mirror's and the sinks' drain voltages within 1.4 mV, and a copy at twice the density within 0.9 mV, so the drain voltage was not the cause. Removing the four off switches gave back 0.16 dB in low mode, where the off switches' leakage at 105 C shunts the output-side cascode's source, and nothing in fast mode. Longer switches (L of 0.2, 0.3 and 0.5 um) made it worse (69.72, 69.53 and 69.45 dB), so in fast mode the loss follows the on-resistance in series with the cascode's source. The switches are now 64/0.13 um and 32/0.13 um with copies of 4 and 2 um, which read 70.02 dB in fast mode and 70.20 dB in low mode. Wider switches would cost more in low mode and in gain margin (0.21 dB from 32 to 64 um of pMOS).
+
+Operating point lost with the non-overlap latch
+-----------------------------------------------
+
+The mode block's non-overlap stage was first two cross-coupled NOR gates, each waiting for the other phase's line to fall. On the offset bench at tt in fast mode, seed 3 of 40 gave no value: gmin stepping and source stepping both failed, and the transient operating point stopped with "timestep too small". Breaking the cross-coupling, or putting the input swap's pMOS wells on VDD, each let that seed solve, so the failure came from the stiff loop through the latch rather than a fault in the circuit. The stage is now feed-forward: each NOR takes SWAP (or its complement) and a copy delayed by a line of long-channel inverters, so a phase starts only once both agree, the leaving phase's line falls about 1.5 ns before the entering one rises, and the stage has a unique operating point. Seeds 1 to 3 in both modes then solved (offset bench on the schematic).

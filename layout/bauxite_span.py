@@ -22,13 +22,16 @@ PLACES = {
     "bauxite_summing": (210.0, 0.0),
     "bauxite_mode": (116.0, 148.0),
     "bauxite_miller": (142.0, 155.0),
-    "bauxite_output": (236.0, 140.0),
+    "bauxite_output": (236.0, 142.0),
 }
 
 MILLER_SIZE = (83.9, 62.12)
 SIGNAL, WIDE = 0.4, 2.0
-RING = (-4.0, -4.0, 286.2, 233.2)  # substrate ring, outer edges
+RING = (-4.0, -4.0, 286.2, 236.4)  # substrate ring, outer edges
 EDGE_LEFT, EDGE_RIGHT = -5.5, 287.5  # signal pins stand past the ring
+SWAP_Y = 215.0  # the SWAP pin's height, over the bias block
+# where each swap line leaves the mode block, from the middle of its trunk
+SWAP_LINE_SHIFT = {"PH0": 0.0, "PH1": 0.0, "PH0B": 0.0, "PH1B": 0.0}
 
 
 
@@ -172,6 +175,8 @@ def main():
     route([(EDGE_LEFT, 166.0), comp_fast, (139.5, 166.0), (139.5, 186.0), land("bauxite_miller", "COMP_FAST", y=186.0)])
     tail_slow = land("bauxite_mode", "TAIL_SLOW", y=152.0)
     route([tail_slow, land("bauxite_bias", "TAIL_SLOW", y=152.0)])
+    swap = land("bauxite_mode", "SWAP", y=SWAP_Y)
+    route([(EDGE_LEFT, SWAP_Y), swap])
     comp_slow = land("bauxite_mode", "COMP_SLOW", y=158.0)
     route([comp_slow, (138.0, 158.0), (138.0, 188.5), land("bauxite_miller", "COMP_SLOW", y=188.5)])
 
@@ -198,28 +203,40 @@ def main():
     route([land("bauxite_bias", "TAIL_FAST", y=138.0), (231.0, 138.0), (231.0, 162.5), land("bauxite_output", "TAIL_FAST", y=162.5)])
     route([land("bauxite_bias", "TAIL_SLOW", y=139.0), (232.5, 139.0), (232.5, 170.0), land("bauxite_output", "TAIL_SLOW", y=170.0)])
 
-    # Pair drains to the summing stage
+    # Fold nodes, pair drains to the summing stage
     route([land("bauxite_input", "PDM", y=75.0), (212.0, 75.0), (212.0, 40.0), land("bauxite_summing", "PDM", y=40.0)])
     ndm = land("bauxite_input", "NDM")
     route([ndm, (214.0, ndm[1]), (214.0, 105.0), land("bauxite_summing", "NDM", y=105.0)])
+    route([land("bauxite_input", "PDP", y=66.0), (201.0, 66.0), (201.0, 25.0), land("bauxite_summing", "PDP", y=25.0)])
+    ndp = land("bauxite_input", "NDP")
+    route([ndp, (203.0, ndp[1]), (203.0, 115.0), land("bauxite_summing", "NDP", y=115.0)])
 
-    # CASN: input PDP, summing PDP and the Miller block's lower TopMetal1 strap
-    casn = land("bauxite_input", "PDP", y=66.0)
-    route([casn, (201.0, 66.0), (201.0, 25.0), land("bauxite_summing", "PDP", y=25.0)])
-    route([(201.0, 66.0), (201.0, 136.5)])
+    # CASN: the summing stage's output-side cascode source to the Miller block's lower TopMetal1 strap
+    route([land("bauxite_summing", "CASN", y=70.0), (201.0, 70.0), (201.0, 136.5)])
     miller_bottom = PLACES["bauxite_miller"][1]
     stack(core, (200.69, 136.19, 201.31, 136.81), METAL5, TOPMETAL1,
           {TOPMETAL1: (200.18, 135.55, 201.82, miller_bottom + 1.0)})
 
-    # CASP: input NDP, summing NDP and the Miller block's upper TopMetal1 strap, round its right side
-    casp = land("bauxite_input", "NDP")
-    route([casp, (203.0, casp[1]), (203.0, 115.0), land("bauxite_summing", "NDP", y=115.0)])
+    # CASP: to the Miller block's upper TopMetal1 strap, round its right side
     # the strap is the top 2 um of the Miller block, and ends 4.52 um short of its right side
+    casp = land("bauxite_summing", "CASP")
     strap_top = PLACES["bauxite_miller"][1] + MILLER_SIZE[1]
     strap_end = PLACES["bauxite_miller"][0] + MILLER_SIZE[0] - 4.52
-    route([(203.0, 115.0), (203.0, 140.5), (229.5, 140.5), (229.5, strap_top - 1.0)])
+    route([casp, (229.5, casp[1]), (229.5, strap_top - 1.0)])
     stack(core, (229.19, strap_top - 1.31, 229.81, strap_top - 0.69), METAL5, TOPMETAL1,
           {TOPMETAL1: (strap_end - 1.5, strap_top - 2.0, 230.3, strap_top)})
+
+    # Swap lines from the mode block
+    # Each runs down a Metal5 column in the gap between the bias block and the input core to the
+    # input core's trunk, and branches above the input core to the summing stage's trunk.
+    for net, bus, branch, feeder, input_y in (("PH1B", 115.4, 141.0, 198.15, 67.8), ("PH0B", 116.1, 141.8, 198.8, 68.7),
+                                              ("PH1", 117.9, 142.6, 199.45, 71.4), ("PH0", 118.6, 143.4, 200.1, 72.4)):
+        trunk = top.port("bauxite_mode", net)
+        mode_y = trunk.center().y + SWAP_LINE_SHIFT[net]
+        route([land("bauxite_mode", net, y=mode_y), (bus, mode_y), (bus, input_y), land("bauxite_input", net, y=input_y)])
+        summing = land("bauxite_summing", net)
+        route([(bus, branch), (feeder, branch), (feeder, summing[1]), summing])
+        top.drop(bus, branch)
 
     # Output gates, from the summing stage's right edge
     gp = land("bauxite_summing", "GP")
@@ -236,7 +253,7 @@ def main():
     core.box(METAL5, 224.0, 171.0, 228.5, 173.0)
 
     # Ports
-    for net, y in (("INP", 80.0), ("INN", 70.0), ("IREF", 100.0), ("TAIL_FAST", 160.0), ("COMP_FAST", 166.0)):
+    for net, y in (("INP", 80.0), ("INN", 70.0), ("IREF", 100.0), ("TAIL_FAST", 160.0), ("COMP_FAST", 166.0), ("SWAP", SWAP_Y)):
         top.pin(METAL4, net, EDGE_LEFT + 0.5, y, 1.0, SIGNAL)
     top.pin(METAL4, "OUT", EDGE_RIGHT - 0.5, 172.0, 1.0, WIDE)
 
@@ -312,7 +329,7 @@ def supplies(top, core):
     top.pin(TOPMETAL2, "VSS", 202.5, -1.5, 2.0, 2.0)
 
     # Signal heights that cross the bias block's trunks on Metal4, where the trunk stacks must stop
-    crossing_right = [152.0, 160.0, 166.0]
+    crossing_right = [152.0, 160.0, 166.0, SWAP_Y]
     crossing_left = [70.0, 80.0, 100.0]
 
     # bias VDD: its trunk beside the pMOS rows, then TopMetal2 to the star
@@ -343,31 +360,39 @@ def supplies(top, core):
     top.route([mode_vss, (123.5, 154.5)])
     core.box(METAL4, 122.9, 153.9, 124.1, 155.1)
     stack(core, (122.9, 153.9, 124.1, 155.1), METAL4, TOPMETAL1, {TOPMETAL1: (122.5, 153.3, 124.5, 155.7)})
+    # The Miller switches' VSS strip is stacked up just inside the Miller block's left edge, where no
+    # metal of its own lies, and joins this line on TopMetal2 over the mode block.
     miller_vss = rail("bauxite_miller", "VSS")
-    core.box(METAL1, 121.0, 176.2, miller_vss[0] + 0.5, 178.2)
-    stack(core, (122.5, 176.2, 124.5, 178.2), METAL1, TOPMETAL1)
-    core.box(TOPMETAL1, 122.5, 153.3, 124.5, 178.2)
+    core.box(METAL1, 148.3, 176.2, miller_vss[0] + 0.5, 178.2)
+    stack(core, (148.3, 176.2, 150.3, 178.2), METAL1, TOPMETAL1)
+    via_array(core, VIAS[TOPMETAL1][0], 148.3 + 0.5, 176.2 + 0.5, 150.3 - 0.5, 178.2 - 0.5, size=0.9, space=1.06, margin=0)
+    core.box(TOPMETAL1, 122.5, 153.3, 124.5, 155.7)
     via_array(core, VIAS[TOPMETAL1][0], 122.5 + 0.5, 153.3 + 0.5, 124.5 - 0.5, 155.7 - 0.5, size=0.9, space=1.06, margin=0)
-    core.box(TOPMETAL2, 122.0, -6.0, 125.0, 156.0)
+    core.box(TOPMETAL2, 122.0, -6.0, 125.0, 178.2)
+    core.box(TOPMETAL2, 122.0, 176.2, 150.3, 178.2)
     via_array(core, VIAS[TOPMETAL1][0], 122.0 + 0.5, -6.0 + 0.5, 125.0 - 0.5, -2.4 - 0.5, size=0.9, space=1.06, margin=0)
 
     mode_vdd = top.port("bauxite_mode", "VDD")
-    stack(core, (mode_vdd.left, 167.0, mode_vdd.right, mode_vdd.top - 0.3), METAL3, TOPMETAL1,
+    stack(core, (mode_vdd.left, 167.0, mode_vdd.right, 175.0), METAL3, TOPMETAL1,
           {TOPMETAL1: (129.0, 166.9, mode_vdd.right + 0.6, 169.6)})
     miller_vdd = rail("bauxite_miller", "VDD")
-    core.box(METAL1, 128.5, 185.2, miller_vdd[0] + 0.5, 187.5)
-    stack(core, (129.0, 185.2, 131.0, 187.5), METAL1, TOPMETAL1)
+    core.box(METAL1, 148.3, 185.2, miller_vdd[0] + 0.5, 187.5)
+    stack(core, (148.3, 185.2, 150.3, 187.5), METAL1, TOPMETAL1)
+    core.box(TOPMETAL1, 129.0, 185.2, 150.3, 187.5)
     core.box(TOPMETAL1, 129.0, 166.9, 131.0, 187.5)
     core.box(TOPMETAL2, 128.5, 185.2, 131.5, 222.0)
     via_array(core, VIAS[TOPMETAL1][0], 129.5, 185.7, 130.5, 187.0, size=0.9, space=1.06, margin=0)
     core.box(TOPMETAL2, 128.5, 218.0, vdd_star[0], 222.0)
 
-    def strip(name, block, net, half):
-        """A block's tap strip stacked up to a TopMetal1 band 2 * half tall over it: (feeder, x0, x1, band)."""
+    def strip(name, block, net, half, start=None):
+        """A block's tap strip stacked up to a TopMetal1 band 2 * half tall over it: (feeder, x0, x1, band).
+        With start, the stack begins there and the band alone runs on to the strip's left end."""
         x0, y0, x1, y1 = rail(block, net)
         middle = (y0 + y1) / 2
         one = feeder(name)
-        one.stack((x0, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (x0, middle - half, x1, middle + half)})
+        left = x0 if start is None else max(x0, start)
+        one.stack((left, y0, x1, y1), METAL1, TOPMETAL1, {TOPMETAL1: (left, middle - half, x1, middle + half)})
+        core.box(TOPMETAL1, x0, middle - half, x1, middle + half)
         return one, x0, x1, (middle - half, middle + half)
 
     # input core: VDD up over the Miller block to the star, VSS along the bottom
@@ -386,7 +411,9 @@ def supplies(top, core):
     summing_vss.line(TOPMETAL1, vss_star[2] - 7.5, low, x1, high)
     summing_vss.vias(TOPMETAL1, (vss_star[2] - 7.5, low, vss_star[2], high))
 
-    summing_vdd, x0, x1, (low, high) = strip("summing VDD", "bauxite_summing", "VDD", 1.5)
+    # The bias channel's lines and the Miller and output feeds cross the summing stage's top strip on
+    # Metal4 and Metal5 left of x = 238, so its stack starts right of them.
+    summing_vdd, x0, x1, (low, high) = strip("summing VDD", "bauxite_summing", "VDD", 1.5, start=238.0)
     summing_vdd.line(TOPMETAL1, x0, low, x1, high)
     core.box(TOPMETAL2, x0, low, 251.0, high)
     summing_vdd.vias(TOPMETAL1, (x0, low, 251.0, high))
