@@ -10,8 +10,8 @@ XMC1 COMP_SLOW COMP_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 XMC2 COMP_SLOW COMP_FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * swap complement and delay line
-* The first inverter is SWAP's complement. The long channels give each stage about half a
-* nanosecond, so the complement three stages on arrives about 1.5 ns after SWAP.
+* The first inverter is SWAP's complement. The long channels slow each stage to a few ns, so the
+* complement three stages on arrives well after SWAP.
 XMS1 swap_b SWAP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS2 swap_b SWAP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 delay_2 swap_b VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -22,8 +22,9 @@ XMS7 delay_4 delay_3 VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=
 XMS8 delay_4 delay_3 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * non-overlap stage
-* A phase starts only once SWAP and its delayed copy agree, so the leaving phase's line falls
-* about 1.5 ns before the entering one rises and the input gates break before they make. The
+* A phase starts only once SWAP and its delayed copy agree, so the leaving phase's gates are off
+* 3.9 to 6.1 ns before the entering one's turn on (the block's bench, extracted, locked corners)
+* and the input gates break before they make. The
 * fold switches take the same lines the other way up (PH0 and PH0B turn on the phase-1 fold
 * switches), so at the fold both phases conduct during a swap and no fold node is left open.
 * The stage has no feedback, so its operating point is unique for the solver.
