@@ -29,9 +29,9 @@ MILLER_SIZE = (83.9, 62.12)
 SIGNAL, WIDE = 0.4, 2.0
 RING = (-4.0, -4.0, 286.2, 236.4)  # substrate ring, outer edges
 EDGE_LEFT, EDGE_RIGHT = -5.5, 287.5  # signal pins stand past the ring
-SWAP_Y = 215.0  # the SWAP pin's height, over the bias block
-# where each swap line leaves the mode block, from the middle of its trunk
-SWAP_LINE_SHIFT = {"PH0": 0.0, "PH1": 0.0, "PH0B": 0.0, "PH1B": 0.0}
+SWAP_Y = 182.5  # the SWAP pin's height, over the bias block
+# where each swap line leaves the mode block, clear of the COMP_SLOW turn at 188.5
+SWAP_LINE_Y = {"PH1B": 185.0, "PH0B": 187.0, "PH1": 193.0, "PH0": 195.0}
 
 
 
@@ -228,11 +228,11 @@ def main():
 
     # Swap lines from the mode block
     # Each runs down a Metal5 column in the gap between the bias block and the input core to the
-    # input core's trunk, and branches above the input core to the summing stage's trunk.
-    for net, bus, branch, feeder, input_y in (("PH1B", 115.4, 141.0, 198.15, 67.8), ("PH0B", 116.1, 141.8, 198.8, 68.7),
-                                              ("PH1", 117.9, 142.6, 199.45, 71.4), ("PH0", 118.6, 143.4, 200.1, 72.4)):
-        trunk = top.port("bauxite_mode", net)
-        mode_y = trunk.center().y + SWAP_LINE_SHIFT[net]
+    # input core's trunk, and branches above the input core's top strip, whose supply stack holds
+    # Metal4, to the summing stage's trunk.
+    for net, bus, branch, feeder, input_y in (("PH1B", 115.4, 145.0, 198.15, 67.8), ("PH0B", 116.1, 145.7, 198.8, 68.7),
+                                              ("PH1", 117.9, 146.4, 199.45, 71.4), ("PH0", 118.6, 147.1, 200.1, 72.4)):
+        mode_y = SWAP_LINE_Y[net]
         route([land("bauxite_mode", net, y=mode_y), (bus, mode_y), (bus, input_y), land("bauxite_input", net, y=input_y)])
         summing = land("bauxite_summing", net)
         route([(bus, branch), (feeder, branch), (feeder, summing[1]), summing])
