@@ -21,15 +21,16 @@ vmode mode 0 {fast*vdd}
 rtail mode tail_fast 1k
 rcomp mode comp_fast 1k
 
-* phase pin: up and back down at each input level, 1 ns edges as the sequencer's flop drives them
+* phase pin: up and back down at each input level, 4 us to each phase, 1 ns edges as the
+* sequencer's flop drives them
 vswap phase 0 pwl(
-+ 0 0 2u 0 2.001u {vdd} 4.5u {vdd} 4.501u 0
-+ 9u 0 9.001u {vdd} 11.5u {vdd} 11.501u 0
-+ 16u 0 16.001u {vdd} 18.5u {vdd} 18.501u 0)
++ 0 0 2u 0 2.001u {vdd} 6u {vdd} 6.001u 0
++ 12u 0 12.001u {vdd} 16u {vdd} 16.001u 0
++ 22u 0 22.001u {vdd} 26u {vdd} 26.001u 0)
 rswap phase swap 10
 
 * input: 0.1 V, VDD/2 and VDD - 0.1 V through the sensed node's 1 kOhm
-vin source 0 pwl(0 0.1 7u 0.1 7.1u {vdd/2} 14u {vdd/2} 14.1u {vdd - 0.1})
+vin source 0 pwl(0 0.1 10u 0.1 10.1u {vdd/2} 20u {vdd/2} 20.1u {vdd - 0.1})
 rin source inp 1k
 xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 
@@ -38,30 +39,31 @@ cload out mid 10p
 rload out mid 100k
 
 .control
-* The tolerances are ten times tighter for the confirming run of the settling record.
+* The deck's tolerances are ten times tighter than the configuration's; the confirming run of the
+* settling record takes them and the time step ten times tighter again.
 if tight = 1
-  option reltol=1e-7 abstol=1e-14 vntol=1e-10
-  tran 0.1n 21u 0 0.5n
-else
   option reltol=1e-6 abstol=1e-13 vntol=1e-9
-  tran 1n 21u 0 5n
+  tran 0.1n 30u 0 2n
+else
+  option reltol=1e-5 abstol=1e-12 vntol=1e-8
+  tran 1n 30u 0 20n
 end
 
 * each swap: its edge, the end of its hold, and the hold before it
 let edges = vector(6)
 let edges[0] = 2u
-let edges[1] = 4.5u
-let edges[2] = 9u
-let edges[3] = 11.5u
-let edges[4] = 16u
-let edges[5] = 18.5u
+let edges[1] = 6u
+let edges[2] = 12u
+let edges[3] = 16u
+let edges[4] = 22u
+let edges[5] = 26u
 let ends = vector(6)
-let ends[0] = 4.5u
-let ends[1] = 7u
-let ends[2] = 11.5u
-let ends[3] = 14u
-let ends[4] = 18.5u
-let ends[5] = 21u
+let ends[0] = 6u
+let ends[1] = 10u
+let ends[2] = 16u
+let ends[3] = 20u
+let ends[4] = 26u
+let ends[5] = 30u
 
 let settle_worst = 0
 let error_worst = 0
@@ -82,7 +84,7 @@ while k < 6
   * settling into 0.05 mV of the value at the end of the hold, from the edge
   * (a swap whose step stays inside the band reads zero)
   let miss = abs(v(out) - out_new)
-  let late = (time - edge)*(miss > 50u)*(time >= edge)*(time <= finish)
+  let late = (time - edge)*(miss gt 50u)*(time ge edge)*(time le finish)
   let settle = vecmax(late)
 
   * error from READY on
