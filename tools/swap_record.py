@@ -90,10 +90,12 @@ def main():
         for mode in MODES:
             for sample in range(1, SAMPLES + 1):
                 normal = runs[("normal", corner, mode, sample)]
-                tight = runs[("tight", corner, mode, sample)]
+                tight = runs.get(("tight", corner, mode, sample))
                 for number, (level, direction) in enumerate(SWAPS, 1):
-                    diff = abs(normal[("swap_step_mv", number)] - tight[("swap_step_mv", number)])
-                    worst_diff = max(worst_diff, diff)
+                    diff = None
+                    if tight is not None:
+                        diff = max(abs(normal[(kind, number)] - tight[(kind, number)]) for kind in ("swap_step_mv", "swap_error_mv"))
+                        worst_diff = max(worst_diff, diff)
                     lines.append(
                         f"{corner:<8} {mode:<5} {sample:>4} {level:<7} {direction:<5}"
                         f" {normal[('swap_step_mv', number)]:>8.3f} {normal[('swap_settle_ns', number)]:>9.0f}"
