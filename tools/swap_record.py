@@ -65,6 +65,9 @@ def main():
     except DirtyTree as error:
         raise SystemExit(str(error))
     corners = arguments.corners
+    deck_count = re.findall(r"^\.param swap_count = (\d+)$", (ROOT / "benches" / "swap_settling.sp").read_text(), re.MULTILINE)
+    if len(deck_count) != 1:
+        raise SystemExit("benches/swap_settling.sp has no single swap_count")
     runs = {(run, corner, mode, sample): read_run(RUNS[run][0], corner, mode, sample)
             for run in RUNS for corner in corners for mode in MODES for sample in range(1, RUNS[run][2] + 1)}
     lines = [
@@ -81,6 +84,7 @@ def main():
         "# inp_kick_mv how far INP, behind 1 kOhm, leaves its own; tight_diff_mv the larger difference of step_mv and error_mv",
         "# between the run and its tight rerun, which covers seeds 1 and 2. The tight runs take tolerances and time step ten times",
         "# tighter (reltol 1e-6, vntol 1e-9, abstol 1e-13, step 2 ns against 1e-5, 1e-8, 1e-12 and 20 ns).",
+        f"# In these runs READY came {int(deck_count[0]) + 1} clocks of 20 ns after each edge (the deck's swap_count {deck_count[0]}).",
         "",
         f"{'corner':<8} {'mode':<5} {'seed':>4} {'level':<7} {'swap':<5} {'step_mv':>8} {'settle_ns':>9} {'error_mv':>9}"
         f" {'out_kick_mv':>11} {'inp_kick_mv':>11} {'tight_diff_mv':>13}",
