@@ -7,7 +7,7 @@ BAUXITE-SPAN chopped mode: the follower through swaps at three input levels
 
 * READY comes (count + 1) clocks of 20 ns after SWAP moves; the count is the sequencer's
 * SWAP_SETTLE_COUNT, which tests/test_swap_count.py holds equal to this one.
-.param swap_count = 65
+.param swap_count = 125
 .csparam ready_delay = {(swap_count + 1)*20n}
 
 * supplies and reference

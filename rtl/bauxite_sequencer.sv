@@ -17,7 +17,7 @@ module bauxite_sequencer #(
     parameter int unsigned COMP_LEAD_COUNT = 25,     // COMP_FAST fall to TAIL_FAST fall, going to low mode (record 0 ns)
     parameter int unsigned FAST_SETTLE_COUNT = 25,   // last control edge to READY, fast mode (record 0 ns)
     parameter int unsigned LOW_SETTLE_COUNT = 65,    // last control edge to READY, low mode (record 649 ns)
-    parameter int unsigned SWAP_SETTLE_COUNT = 65    // SWAP edge to READY (record pending)
+    parameter int unsigned SWAP_SETTLE_COUNT = 125   // SWAP edge to READY (swap record 1229 ns)
 ) (
     input  logic clk,
     input  logic rst_n,

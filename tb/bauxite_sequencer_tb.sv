@@ -20,15 +20,15 @@ module bauxite_sequencer_tb;
     localparam real TAIL_FALL_SETTLE_NS = 649.0;
     localparam real STEADY_MV = 0.53;
 
-    // swap, until its settling record exists
-    // The bench keeps its own copy of the swap count (record pending). A swap ends, and READY
-    // may rise, on the clock after that count has run out. The follower's SWAP edge is given the
-    // largest glitch of the mode change record and settles in half the count, the most that a
-    // count of twice the settling time covers.
-    localparam int SWAP_CLOCKS = 65;
+    // swap settling record
+    // The bench keeps its own copy of the swap count. A swap ends, and READY may rise, on the clock
+    // after that count has run out. The follower's SWAP edge starts from the record's largest kick
+    // beyond the two settled values plus its largest step, and settles in the record's worst time,
+    // here taken to the bench's 5 mV, where the record's is to 0.05 mV.
+    localparam int SWAP_CLOCKS = 125;
     localparam real SWAP_END_NS = (SWAP_CLOCKS + 1) * PERIOD_NS;
-    localparam real SWAP_GLITCH_MV = TAIL_RISE_GLITCH_MV;
-    localparam real SWAP_SETTLE_NS = SWAP_CLOCKS * PERIOD_NS / 2.0;
+    localparam real SWAP_GLITCH_MV = 15.91 + 5.121;
+    localparam real SWAP_SETTLE_NS = 1229.0;
 
     // limits held by the bench
     localparam real TAIL_LEAD_MIN_NS = TAIL_RISE_SETTLE_NS;
