@@ -1,4 +1,8 @@
 * supplies, reference, mode pins and swap lines shared by every fit deck
+
+* The fixtures' servos need ngspice's own gmin stepping back (gminsteps=1): source stepping alone left
+* the summing stage's servo off mid-supply at ss_cold.
+.option gminsteps=1
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vref_supply ref_supply 0 {vdd}
