@@ -45,27 +45,27 @@ vswap_req swap_req 0 0
 * Bridge and cosim delays are left at their 1 ns defaults, which is close to a gate.
 ainputs [clock rst_n pin swap_req] [clock_d rst_n_d pin_d swap_req_d] input_bridge
 .model input_bridge adc_bridge in_low={half} in_high={half}
-* SWAP and SETTLED_SWAP stay on their digital nets, because the top has no SWAP pin to drive.
 asequencer [clock_d rst_n_d pin_d swap_req_d] [tail_d comp_d ready_d settled_d swap_d settled_swap_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-aoutputs [tail_d comp_d ready_d settled_d] [tail_drive comp_drive ready_monitor settled_monitor] output_bridge
+aoutputs [tail_d comp_d ready_d settled_d swap_d] [tail_drive comp_drive ready_monitor settled_monitor swap_drive] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 
 * follower at one input level, with its own reference and mode pin resistors
-.subckt follower vdd mid ref_supply tail_drive comp_drive inp out level=0.6
+.subckt follower vdd mid ref_supply tail_drive comp_drive swap_drive inp out level=0.6
 vin source 0 {level}
 rin source inp 1k
 iref ref_supply iref 1u
 rtail tail_drive tail_fast 1k
 rcomp comp_drive comp_fast 1k
+rswap swap_drive swap 1k
 xdut vdd 0 inp out out iref tail_fast comp_fast swap bauxite_span
 cload out mid 10p
 rload out mid 100k
 .ends follower
 
-xbottom vdd mid ref_supply tail_drive comp_drive inp_bottom out_bottom follower level=0.1
-xmiddle vdd mid ref_supply tail_drive comp_drive inp_middle out_middle follower level={vdd/2}
-xtop vdd mid ref_supply tail_drive comp_drive inp_top out_top follower level={vdd - 0.1}
+xbottom vdd mid ref_supply tail_drive comp_drive swap_drive inp_bottom out_bottom follower level=0.1
+xmiddle vdd mid ref_supply tail_drive comp_drive swap_drive inp_middle out_middle follower level={vdd/2}
+xtop vdd mid ref_supply tail_drive comp_drive swap_drive inp_top out_top follower level={vdd - 0.1}
 
 .control
 * RTL into this run's folder

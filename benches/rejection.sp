@@ -4,6 +4,7 @@ BAUXITE-SPAN common-mode and supply rejection of the follower
 .param fast=0
 .param swap=0
 .csparam fast = {fast}
+.csparam swap = {swap}
 
 * supplies and reference
 vdd vdd 0 dc {vdd} ac 0
@@ -57,6 +58,7 @@ alter vcm_p acmag = 0
 alter vcm_n acmag = 0
 alter vdd acmag = 1
 alter vmode acmag = $&fast
+alter vswap acmag = $&swap
 ac dec 1 1 10k
 let psrr = -db(v(out))
 let psrr_dc_db = psrr[0]
