@@ -685,7 +685,7 @@ The rows of the chopped mode are under "Chopped mode".
 
 The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out of reach in this architecture, after three recorded attempts each (``doc/records/attempts/``, from the design failure notes), and stay on the project's pending list printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff, with the long-channel nMOS threshold near 0.1 V, a weak-inversion V_GS cannot also cover 4 UT. The nMOS pair is short of 4 UT by 24.8 mV at ss_hot, 59.8 mV at ff_hot and 75.7 mV at ff, 1.08 V, 105 C in low mode, and by 12.9 mV there in fast mode. The pMOS pair is 7.9 mV short at VCM = 0 at ff, 1.08 V, 105 C in low mode. Near the rail the conducting pair then has some drain conductance, and gm variation, which these rows protect, meets its row at every locked corner and at ff, 1.08 V, 105 C (at most 15.9 %).
 
-The crossings of the ranges have not yet been run on the circuits with the swap networks. On the circuits before them (``make crossings`` on commit f26c046, the assembled buffer extracted, ``doc/crossings.rst`` as generated there) every locked row that a crossing can judge was met: gm variation at most 15.36 %, DC gain at least 70.18 dB, ugb at least 1.52 and 9.78 MHz, phase margin at least 55.8 deg (ff, 1.32 V, 0 C, fast mode), gain margin at least 11.18 dB (tt with the passives at bcs, fast mode), tracking at most 0.66 mV, overshoot at most 10.62 % and start-up 0 us. The fast-mode supply current read 312.2 uA at ff, 1.32 V, 0 C, shown for information. In those crossings the nMOS pair was also short of 4 UT by 37.5 and 67.7 mV at sf and fs, 1.08 V, 105 C in low mode and by 1.6 mV at fs, 1.08 V, 105 C in fast mode, and the pMOS pair by 6.5 mV at sf, 1.08 V, 105 C in low mode. That phase margin at ff, 1.32 V, 0 C had 0.8 deg over its row, less than the 3.0 deg that the swap networks cost at ss_cold in fast mode, so that crossing has to be run again before the row can be taken as met there.
+On the crossings of the ranges (``make crossings`` on commit 9bf80d6 in a clean clone, committed as 8797840, the assembled buffer extracted, ``doc/crossings.rst``), two locked rows fall short in fast mode, in both phases: the phase margin reads 53.76 deg at ff, 1.32 V, 0 C (55.8 deg before the swap networks, crossings run of f26c046) and the gain margin 9.90 dB at tt with the passives at bcs (11.18 dB before). The locked corners hold both rows, and the design review (section "Chopped mode") keeps this open with the networks' cost. Every other locked row that a crossing can judge is met: gm variation at most 15.95 %, DC gain at least 70.02 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us. The fast-mode supply current reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. At the crossings the nMOS pair is also short of 4 UT by 37.4 and 67.6 mV at sf and fs, 1.08 V, 105 C in low mode and by 0.9 mV at fs, 1.08 V, 105 C in fast mode, and the pMOS pair by 6.5 mV at sf, 1.08 V, 105 C in low mode.
 
 Figures for integration
 -----------------------
@@ -929,14 +929,14 @@ Model
 
 SWAP is the model's ninth port. The model splits the offset into a part that keeps its sign in both phases and a part that changes sign with SWAP, each blended from its pMOS-end to its nMOS-end value as the tail passes from one pair to the other. The bench fits the first as the mean of the follower's offsets in the two phases and the second as half their difference. Without mismatch the second is below 0.01 uV on the extraction (fit at tt on commit c3a5e28). Two parameters that are not fitted, vos_part_p and vos_part_n, add one part's own mismatch offset at the two ends, and all of it changes sign with SWAP, since the pairs, the top mirror and the fold sinks are all swapped. The model bench checks this against the transistors. With 0.5 mV in both parameters, the model's follower must step from phase 0 to phase 1 by the transistors' step less twice that offset, within 5 uV, and it does so within 0.10 to 0.33 uV over the four corners (0.10 at ss_cold, 0.33 at ff_hot, runs of commit c3a5e28).
 
-The model also follows a broken Miller block. With the planted fault miller_half, which ties one 1.0 pF unit of each fixed half to OUT, the model bench at ss_hot reads a fast-mode Miller capacitance of 2.22 pF instead of 4.43 pF, the buffer's fast-mode unity-gain frequency, the lowest of the three common modes, rises from 8.74 to 15.30 MHz, and the model's GBW error in fast mode grows from 5.9 % to 10.5 % (``doc/records/fault_miller_half.txt``, ``make fault-record`` on commit ace979d, committed as 7453b22, before the swap networks). In the sign-off run of commit 7e050e1 the fault check caught it by the gain margin, 2.73 dB at ss_cold in fast mode.
+The model also follows a broken Miller block. With the planted fault miller_half, which ties one 1.0 pF unit of each fixed half to OUT, the model bench at ss_hot reads a fast-mode Miller capacitance of 2.22 pF instead of 4.43 pF, the buffer's fast-mode unity-gain frequency, the lowest of the three common modes, rises from 8.67 to 15.18 MHz, and the model's GBW error in fast mode grows from 5.87 % to 11.15 % (``doc/records/fault_miller_half.txt``, ``make fault-record`` on commit 8797840, committed as ce7ec29). In the sign-off run of commit 7e050e1 the fault check caught it by the gain margin, 2.73 dB at ss_cold in fast mode.
 
-On the model fitted at tt before the swap networks (``make model-records`` on commit d7e0dce, committed as ace979d; the model bench fitted from block runs on the leaf extractions, its offset from the assembled buffer's follower), the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 21.5 uV in low mode and 14.9 uV in fast mode (``doc/records/model_linearity.txt``), and a full-scale sine (50 mV from each rail) shows THD of -89.5 dB at 1 kHz in low mode and -82.9 dB at 10 kHz in fast mode (``doc/records/model_spectrum.txt``). Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
+On the model fitted at tt (``make model-records`` on commit 63ebd5c, committed as 8797840; the model bench fitted from block runs on the leaf extractions, its offset from the assembled buffer's follower, SWAP low), the follower's deviation from its best line from 0.1 V to VDD - 0.1 V is 20.6 uV in low mode and 16.2 uV in fast mode (``doc/records/model_linearity.txt``), and a full-scale sine (50 mV from each rail) shows THD of -89.8 dB at 1 kHz in low mode and -82.6 dB at 10 kHz in fast mode (``doc/records/model_spectrum.txt``). Inputs within 0.1 V of a rail lie outside the offset's fitted span and are extrapolated.
 
 Plots
 -----
 
-The curves come from ``make plots`` on commit 7453b22 (committed as bf19f93), at tt on the assembled buffer's extraction, before the swap networks, drawn by ``tools/plot_datasheet.py``. The layout plots are drawn by ``make layout-plot`` from each GDS, the assembled buffer first and then the six blocks. The plots of the input core, the summing stage, the bias block and the mode block show the swap networks, while the assembled buffer's plot still shows the assembly before them.
+The curves come from ``make plots`` on commit 1cae763 (committed as 63ebd5c), at tt on the assembled buffer's extraction with the swap networks, in phase 0, drawn by ``tools/plot_datasheet.py``. The layout plots are drawn by ``make layout-plot`` from each GDS, the assembled buffer first and then the six blocks, all with the swap networks.
 
 .. image:: gm_common_mode.png
 

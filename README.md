@@ -65,8 +65,6 @@ Every block is drawn in KLayout by its own script in `layout/` from the kit's de
 
 ![assembled buffer](doc/bauxite_span_layout.png)
 
-The plot above still shows the assembly before the swap networks; the block plots below show them.
-
 The assembly is 294.20 x 242.43 um (71,323 um2) with its substrate ring and pins. The bias block fills the left column. The input core sits under the Miller capacitors and the summing stage under the output stage, so the signal runs left to right and OUT leaves on the right, while INP, INN, IREF, TAIL_FAST, COMP_FAST and SWAP come in on the left over the bias block. The mode block sits left of the Miller block, beside its switch controls, and its four swap lines run to the input core and the summing stage. The blocks are placed as cells, and the top level's nets are a list of straight segments in the script: Metal4 horizontal and Metal5 vertical, with a via3 down to each block's Metal3 trunk. Nothing of the top level runs over the Miller block, whose plates use Metal5 and TopMetal1. CASP and CASN reach the Miller block's TopMetal1 straps, CASN straight up from the channel under it and CASP round its right side. INP and INN stay on the left, over the bias block, away from OUT, GP and GN on the right.
 
 Each block's supply rail (its tap strip, or the bias block's Metal3 trunks) has a line of its own on TopMetal1 and TopMetal2 to one star point per supply, the VDD star at the Miller block's top edge and the VSS star under the gap between the input core and the summing stage, where the VDD and VSS pins are. So no line between a bias master and its slave carries another block's current, and the output stage returns its current on its own lines. The bias block's masters' source trunk (VSSM) joins the bias block's VSS line at the block, since the reference diode and the masters it copies sit on that trunk together. The mode block and the Miller block's switches, which draw only leakage and edges, join the bias VSS line. The script writes the resistance of every line from the drawn widths and via counts into `build/gds/bauxite_span_feeders.txt`, and the design review sets the drops from them. A ring of substrate ties around the whole is joined to the bias VSS line at one place.
@@ -96,14 +94,14 @@ The sizes are those the scripts print when `make` draws the blocks. The six add 
 | Configuration | Row | Limit | Worst of the four corners |
 |---|---|---|---|
 | bauxite_input | headroom_p_core, headroom_n_core (the whole buffer around the extracted core) | at least 25 mV | see the results below |
-| bauxite_summing | mirror_pole, top mirror pole from NDM to GP, fast mode | at least 12 MHz | 20.7 MHz at ss_hot |
+| bauxite_summing | mirror_pole, top mirror pole from NDM to GP, fast mode, phase 0 | at least 12 MHz | 18.7 MHz at ff_hot (the block's sign-off run with the fold swap drawn) |
 | bauxite_output | drive_near_rail, weaker of sinking and sourcing with OUT 0.1 V from its rail, fast mode | at least 0.75 mA | 0.79 mA at ss_hot |
 | bauxite_miller | miller_casp, OUT to CASP capacitance at 1 MHz, fast mode | 1.7 to 2.3 pF | 1.82 pF at ff_hot, 2.22 pF at ss_cold |
 | bauxite_bias | switch_gate_ratio, VSW over VDD | 0.4475 to 0.4525 | 0.450 at every corner |
 | bauxite_mode | complement_delay, worst edge into 100 fF | at most 2 ns | 0.63 ns at ss_hot |
 | bauxite_mode | swap_gap, time with every input swap gate off at a swap, into 350 fF | at least 0.1 ns | 3.94 ns at tt (both fold phases conduct for 4.43 to 6.87 ns) |
 
-`make rules` on commit e089054 reads an LU.b distance of at most 11.23 um (bias block; at most 20 um) and no space beside a wide line under its limit on any block, worst margin 0.26 um. On the assembled buffer with the changed summing stage and Miller block (commit 7b24f2b and later) it reads 154 N+ areas, at most 11.23 um from a tie, and no space under its limit.
+`make rules` on commit b1398cd, with the swap networks drawn, reads an LU.b distance of at most 11.33 um (bias block; at most 20 um, 8.65 um on the input core) and no space beside a wide line under its limit on any block, worst margin 0.01 um (a Metal2 space on the input core's swap row). On the assembled buffer it reads 177 N+ areas, at most 11.32 um from a tie, and no space under its limit.
 
 The output stage's metal carries the largest output current found in a run, 0.83 mA sinking in a full-scale step at ff_hot in fast mode (a `signoff sim --schematic` run of a scratch copy of the step bench with probes on the output devices, outside CI); at 105 C the SG13G2 Process Specification (section 2.15, maximum current densities) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a via.
 
@@ -216,7 +214,7 @@ Figures from the sign-off run of commit 7e050e1 (`signoff run signoff/bauxite_sp
 
 The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.7 % against 8 %) and the one for offset sigma is met (0.651 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.02 dB in both phases), the gain margin at ss_cold in fast mode (0.30 dB, 0.29 dB in phase 1), the sequencer's hold slack at the fast corner (0.1325 ns), the phase margin at ss_cold in fast mode (2.8 deg) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). In fast mode the swap networks took 0.16 dB of the DC gain's margin at ff, 1.08 V, 105 C, 1.14 dB of the gain margin and 3.0 deg of the phase margin (open items below). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
-The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs) have not yet been run on the circuits with the swap networks. On the circuits before them, `make crossings` on commit f26c046 (the assembled buffer extracted) met every locked row that a crossing can judge: gm variation at most 15.4 %, DC gain at least 70.2 dB, ugb at least 1.52 and 9.78 MHz, phase margin at least 55.8 deg (ff, 1.32 V, 0 C, fast mode), gain margin at least 11.2 dB (tt with the passives at bcs, fast mode), tracking at most 0.66 mV, overshoot at most 10.6 % and start-up 0 us at every crossing. That phase margin left only 0.8 deg over the row, less than the 3.0 deg that the swap networks cost at ss_cold in fast mode, so the crossings have to be run again before that row can be taken as met there. The pairs lost drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, read 312.2 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure of that run.
+The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below). Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
 The CI run of this change is not yet in this text. The sign-off run of commit 7e050e1 took 1059.5 s for the rows and 101.2 s for the faults on 8 cores, and its bench times for the buffer are below, 6845 s (114 min) summed. A command bench counts as one run, however many simulations it makes, and the model bench's time includes its failed run at ss_cold. The minutes are those that `signoff/bauxite_span.toml` gives each bench.
 
