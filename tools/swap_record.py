@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from provenance import DirtyTree, clean_commit
+from settling_record import netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = 20
@@ -20,23 +21,6 @@ KINDS = ["swap_step_mv", "swap_settle_ns", "swap_error_mv", "out_kick_mv", "inp_
 # swaps 1 to 6: up and down at 0.1 V, VDD/2 and VDD - 0.1 V
 SWAPS = [("bottom", "up"), ("bottom", "down"), ("middle", "up"), ("middle", "down"), ("top", "up"), ("top", "down")]
 AGREE_MV = 0.01
-
-
-def netlists(folders):
-    """What the runs simulated, from each run folder's netlists: NAME.spice is an extraction, NAME.schematic.spice a schematic."""
-    seen = set()
-    for name in folders:
-        folder = ROOT / "build" / "signoff" / name / "netlists"
-        files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
-        if not files:
-            raise SystemExit(f"{folder} holds no netlist")
-        for file in files:
-            extracted = not file.name.endswith(".schematic.spice")
-            if extracted and "extracted" not in file.read_text().splitlines()[0]:
-                raise SystemExit(f"{file} does not say that it was extracted")
-            seen.add((file.name.split(".")[0], extracted))
-    return ", ".join(f"{name} {'extracted by signoff from its drawn layout (capacitance only)' if extracted else 'from its schematic'}"
-                     for name, extracted in sorted(seen))
 
 
 def read_run(folder, corner, mode, sample):
