@@ -308,3 +308,13 @@ Operating point lost with the non-overlap latch
 -----------------------------------------------
 
 The mode block's non-overlap stage was first two cross-coupled NOR gates, each waiting for the other phase's line to fall. On the offset bench at tt in fast mode, seed 3 of 40 gave no value: gmin stepping and source stepping both failed, and the transient operating point stopped with "timestep too small". Breaking the cross-coupling, or putting the input swap's pMOS wells on VDD, each let that seed solve, so the failure came from the stiff loop through the latch rather than a fault in the circuit. The stage is now feed-forward: each NOR takes SWAP (or its complement) and a copy delayed by a line of long-channel inverters, so a phase starts only once both agree, the leaving phase's line falls about 1.5 ns before the entering one rises, and the stage has a unique operating point. Seeds 1 to 3 in both modes then solved (offset bench on the schematic).
+
+Operating points that took minutes
+----------------------------------
+
+The first sign-off run with the swap networks drawn timed out in the loop bench at tt in fast mode and in the gm bench at tt in low mode, and the summed bench time rose to 12,549 s. Every operating point of the extracted buffer failed plain Newton, as before, but dynamic gmin stepping now failed too at some corners and only source stepping found the point, after minutes. The configurations now pass ``gminsteps=0``, which sends a failed operating point straight to source stepping. The loop bench at tt in fast mode then gives the same figures within the tolerances (DC gain 79.270 against 79.272 dB, gain margin 11.195 against 11.194 dB) in a third of the time, and the next sign-off run summed 6845 s with no time-out. The model's fixtures, whose servos need gmin stepping (with source stepping alone the summing stage's servo settled off mid-supply at ss_cold), set ``gminsteps=1`` back in their common deck.
+
+Swap deck whose settling time measured a redirection
+-----------------------------------------------------
+
+The first swap deck computed its settling time as ``(time - edge)*(miss > 50u)*...``, and ngspice's control language took ``>`` for an output redirection: the line wrote a stray file named ``50u)*(time`` in the run folder and the settling time read 1.6 to 1.7 us at tt on the extraction, where the waveforms settle in 0.25 to 1.2 us. The comparisons are now written ``gt``, ``ge`` and ``le``, and the settling times agree with the waveforms (1096 ns for a swap at mid-supply whose tail reads 66 uV at 1.0 us and 21 uV at 1.4 us).
