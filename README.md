@@ -214,7 +214,7 @@ Figures from the sign-off run of commit 7e050e1 (`signoff run signoff/bauxite_sp
 
 The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.7 % against 8 %) and the one for offset sigma is met (0.651 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.02 dB in both phases), the gain margin at ss_cold in fast mode (0.30 dB, 0.29 dB in phase 1), the sequencer's hold slack at the fast corner (0.1325 ns), the phase margin at ss_cold in fast mode (2.8 deg) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). In fast mode the swap networks took 0.16 dB of the DC gain's margin at ff, 1.08 V, 105 C, 1.14 dB of the gain margin and 3.0 deg of the phase margin (open items below). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
-The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below). Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
+The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below), and both misses stand on the pending list as crossings:phase_margin_fast and crossings:gain_margin_fast. Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
 The CI run of this change is not yet in this text. The sign-off run of commit 7e050e1 took 1059.5 s for the rows and 101.2 s for the faults on 8 cores, and its bench times for the buffer are below, 6845 s (114 min) summed. A command bench counts as one run, however many simulations it makes, and the model bench's time includes its failed run at ss_cold. The minutes are those that `signoff/bauxite_span.toml` gives each bench.
 
@@ -240,8 +240,8 @@ Every row that is not met has a line in `signoff/pending` with its reason, and s
 - pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low are out of reach in this architecture and may stand at a release, printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff the long-channel nMOS threshold is near 0.1 V, so a weak-inversion V_GS cannot cover 4 UT as well. In the sign-off run of commit 7e050e1 the nMOS pair is 24.8 mV short of 4 UT at ss_hot, 59.8 mV at ff_hot and 75.7 mV at ff, 1.08 V, 105 C in low mode (12.9 mV there in fast mode), and the pMOS pair 7.9 mV short at VCM = 0 at ff, 1.08 V, 105 C in low mode. The input stage then runs with a little drain conductance on the conducting pair at the rail end, and gm variation, which these rows protect, meets its row everywhere (10.7 % at the locked corners, 15.9 % at ff, 1.08 V, 105 C). The three attempts of each row are recorded in `doc/records/attempts/`.
 - offset_systematic, the offset at mid-supply without mismatch, is out of reach and printed as unmet with its best figure, -0.323 mV at ff_hot in low mode against a limit of 0.1 mV either way (sign-off run of commit 7e050e1). The other three corners in low mode and all four in fast mode are within 0.084 mV. At ff_hot in low mode the top mirror's V_SG leaves the diode-side cascode only 3.4 U_T of V_SD, and each denser mirror that was tried cost the gain margin or phase margin row. The three attempts are recorded in `doc/records/attempts/offset_systematic_*.txt`.
 - offset_residual_systematic, the mean of the two phases without mismatch, stands beside it with the same figure, -0.323 mV at ff_hot in low mode, and is out of reach for the same cause after the same three attempts. Without mismatch both phases have the same offset, so the average keeps it whole.
-- The swap networks miss the plan's budget of 0.5 dB of gain margin and 2 deg of phase margin. At ss_cold in fast mode they cost 1.14 dB and 3.0 deg (10.29 dB against 11.43 dB and 57.8 deg against 60.9 deg, sign-off runs of commits 7e050e1 and 05b92a2), and dc_gain_ff_low in fast mode fell from 70.18 to 70.02 dB. The locked rows still hold. A lower resistance of the input swap gates near mid-supply needs a gate drive above the rails or an nMOS in an isolated p-well with its body on the pair-gate side, and neither was tried.
-- The input capacitance rose with the swap networks by 0.33 to 0.39 pF at VCM = 0.1 V, VDD/2 and VDD - 0.1 V at every corner (0.51 pF at VDD - 0.1 V at ff_hot in low mode), past the plan's budget of 0.3 pF, and reads 4.2 pF at VCM = VDD at ff_hot in low mode, where the follower cannot follow its input to the rail (records of commit 9bf80d6 against those of the runs of commit 05b92a2).
+- The swap networks miss the plan's budget of 0.5 dB of gain margin and 2 deg of phase margin. At ss_cold in fast mode they cost 1.14 dB and 3.0 deg (10.29 dB against 11.43 dB and 57.8 deg against 60.9 deg, sign-off runs of commits 7e050e1 and 05b92a2), and dc_gain_ff_low in fast mode fell from 70.18 to 70.02 dB. The locked rows still hold. A lower resistance of the input swap gates near mid-supply needs a gate drive above the rails or an nMOS in an isolated p-well with its body on the pair-gate side, and neither was tried. It stands on the pending list as chopped_mode:swap_network_cost.
+- The input capacitance rose with the swap networks by 0.33 to 0.39 pF at VCM = 0.1 V, VDD/2 and VDD - 0.1 V at every corner (0.51 pF at VDD - 0.1 V at ff_hot in low mode), past the plan's budget of 0.3 pF, and reads 4.2 pF at VCM = VDD at ff_hot in low mode, where the follower cannot follow its input to the rail (records of commit 9bf80d6 against those of the runs of commit 05b92a2). It stands on the pending list as chopped_mode:input_capacitance.
 - tie_distance and wide_line_spacing on the drawn core: signoff refuses the rule script as a command bench, so `make rules` stands in for every drawn block and the assembled buffer, and it is met.
 - The assembled buffer's area, 71,323 um2, is twice the plan's budget of 0.035 mm2 (a goal of the assembled buffer's configuration). The six blocks alone add up to 57,097 um2, and the bias block, 26,645 um2 of it, is where the layout has to gain. Redrawing the blocks smaller has not been tried.
 
