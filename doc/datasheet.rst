@@ -150,7 +150,7 @@ Because FAST passes through two synchronising flops, READY stays high for up to 
 
 Each count is twice the worst settling time at the four locked corners, rounded up to 5 clocks, from the settling record of the assembled buffer's extraction (``doc/records/mode_change_settling.txt``, the mode change deck at each locked corner with every count at 100 clocks, runs of commit 952f01d, recorded in commit f26c046, before the swap networks). Its worst settling to within 5 mV is 352 ns after TAIL_FAST rises and 649 ns after it falls, both at ss_hot, so the lead is 40 clocks and the low-mode wait 65 clocks. The record before the summing stage's level shift (855 ns after TAIL_FAST falls, at ff_hot) had set that wait at 90 clocks. After the edges of COMP_FAST the output stays within 3.75 mV of its input. While READY is low the output leaves its input by up to 129.46 mV after TAIL_FAST rises (tt, input at 0.1 V) and 24.48 mV after it falls (ff_hot, input at 0.1 V).
 
-The counts were kept for the circuits with the swap networks. In the sign-off run of commit 7e050e1 the mode change deck, with the counts of 40 and 65 clocks, reads its worst settling to within 5 mV 350.9 ns after TAIL_FAST rises and 647.2 ns after it falls, both at ss_hot, each under half of its count (800 ns and 1.3 us). There the output leaves its input by up to 129.68 mV after TAIL_FAST rises (tt) and 25.32 mV after it falls (ff_hot), both with the input at 0.1 V, and by at most 3.60 mV after the edges of COMP_FAST. From every rise of READY the follower stays within 0.757 mV of its input (ff_hot). READY rose 69.4 clocks after the pin's rising edge and 94.4 clocks after its falling edge, since the pin changes between two clock edges.
+The counts were kept for the circuits with the swap networks. In the sign-off run of commit 7e050e1 the mode change deck, with the counts of 40 and 65 clocks, reads its worst settling to within 5 mV 350.9 ns after TAIL_FAST rises and 647.2 ns after it falls, both at ss_hot, each under half of its count (800 ns and 1.3 us). There the output leaves its input by up to 129.68 mV after TAIL_FAST rises (tt) and 25.32 mV after it falls (ff_hot), both with the input at 0.1 V, and by at most 3.60 mV after the edges of COMP_FAST. From every rise of READY the follower stays within 0.758 mV of its input (ff_hot). READY rose 69.4 clocks after the pin's rising edge and 94.4 clocks after its falling edge, since the pin changes between two clock edges.
 
 Chopped mode
 ------------
@@ -649,7 +649,7 @@ The offset without mismatch is the follower's OUT - IN at mid-supply with every 
      - sequencer
      - 0.183
      - 0.236
-     - 0.757 (ff_hot)
+     - 0.758 (ff_hot)
      - at most 5
      - 4.243
    * - pMOS tail V_SD above 4 UT at VDD/2 (mV)

@@ -192,7 +192,7 @@ Figures from the sign-off run of commit 7e050e1 (`signoff run signoff/bauxite_sp
 | model_gbw_low, model_gbw_fast | at most 15 % | 3.2 % | 4.2 % | 4.9 % and 11.5 % at ff_hot (runs of c3a5e28) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0 | 0 | Icarus, no corner |
 | sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.1325 ns | 0 | the flow's slow and fast corners, 5 % derate |
-| mode_change_settling (project row) | at most 5 mV | 0.24 mV | | 0.757 mV at ff_hot |
+| mode_change_settling (project row) | at most 5 mV | 0.24 mV | | 0.758 mV at ff_hot |
 | offset_systematic (project row, without mismatch) | -0.1 to 0.1 mV | -0.041 mV | -0.018 mV | -0.323 mV at ff_hot, low mode, out of reach |
 | offset_sigma_low, offset_shift_low (project rows, 40 seeds) | 1.5 mV, 4 mV | 1.007 mV, 2.63 mV | | tt only |
 | headroom_p, headroom_n (project rows) | at least 25 mV | 203, 265 mV | 134, 169 mV | 39.0 and 83.8 mV at ss_cold, fast mode |
@@ -216,22 +216,22 @@ The mode change row, the model rows and the sequencer's rows run with the sequen
 
 The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below), and both misses stand on the pending list as crossings:phase_margin_fast and crossings:gain_margin_fast. Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
-The CI run of this change is not yet in this text. The sign-off run of commit 7e050e1 took 1059.5 s for the rows and 101.2 s for the faults on 8 cores, and its bench times for the buffer are below, 6845 s (114 min) summed. A command bench counts as one run, however many simulations it makes, and the model bench's time includes its failed run at ss_cold. The minutes are those that `signoff/bauxite_span.toml` gives each bench.
+The CI run of commit c1ebc0d (`.ci/run` in a fresh clone with an empty HOME on 8 cores) took 22 min 20 s and was green. Its sign-off of the buffer took 1117.4 s for the rows and 86.1 s for the faults, with these verdicts: the buffer OPEN on its pending rows alone, the input core OPEN on its two tool rows, the assembled buffer OPEN on its area goal and the other blocks PASS. Its worst figures equal those of the results table's last column to their printed digits, the model rows included (4.87 and 11.51 %), and its bench times for the buffer are below, 7441 s (124 min) summed. In that run one operating point of the loop bench (ss_cold, fast mode, phase 0) and the mode change deck's at ss_cold were found only by ngspice's transient fallback after source stepping failed, which signoff notes; the loop bench's fold window there reads 108.72 mV against 108.56 mV in phase 1, whose point source stepping found. A command bench counts as one run, however many simulations it makes. The minutes are those that `signoff/bauxite_span.toml` gives each bench.
 
 | Bench | Runs | Summed s | Longest run s | Minutes |
 |---|---|---|---|---|
-| swap_settling | 40 | 2001.3 | 63.4 | 5 |
-| mode_change | 4 | 1477.8 | 388.5 | 12 |
-| offset | 88 | 842.3 | 19.2 | 2 |
-| follower | 16 | 671.8 | 47.6 | 2 |
-| gm | 10 | 537.9 | 79.7 | 6 |
-| startup | 8 | 403.7 | 109.1 | 3 |
-| model | 4 | 375.4 | 122.8 | 10 |
-| loop | 20 | 193.2 | 22.8 | 2 |
-| supply | 4 | 124.8 | 33.7 | 1 |
-| sequencer_flow | 1 | 113.3 | 113.3 | 6 |
-| headroom | 8 | 85.7 | 13.5 | 1 |
-| sequencer | 1 | 17.2 | 17.2 | 1 |
+| swap_settling | 40 | 2204.6 | 71.7 | 5 |
+| mode_change | 4 | 1442.9 | 395.1 | 12 |
+| offset | 88 | 912.6 | 19.0 | 2 |
+| follower | 16 | 687.7 | 47.4 | 2 |
+| gm | 10 | 659.6 | 96.8 | 6 |
+| model | 4 | 604.6 | 168.7 | 10 |
+| startup | 8 | 324.7 | 100.5 | 3 |
+| loop | 20 | 216.6 | 32.6 | 2 |
+| supply | 4 | 140.6 | 38.8 | 1 |
+| sequencer_flow | 1 | 123.6 | 123.6 | 6 |
+| headroom | 8 | 109.6 | 17.3 | 1 |
+| sequencer | 1 | 14.0 | 14.0 | 1 |
 
 ## Open items
 
