@@ -587,7 +587,7 @@ Unless a row says otherwise, each figure comes from the sign-off run of commit 7
      - 8.93 (ff_hot)
      - at most 25
      - 16.1
-   * - Power-up time to within 5 mV (us)
+   * - Power-up time to within 5 mV, VDD ramped from 0 in 10 us (us)
      - both
      - 0
      - 0
@@ -685,7 +685,7 @@ The rows of the chopped mode are under "Chopped mode".
 
 The pair rows (pair_rail_n, pair_rail_n_ff_low and pair_rail_p_ff_low) are out of reach in this architecture, after three recorded attempts each (``doc/records/attempts/``, from the design failure notes), and stay on the project's pending list printed as unmet with their best figures. At VCM = VDD the nMOS pair's drain-source voltage is its V_GS less the top mirror's V_SD, and at ff, with the long-channel nMOS threshold near 0.1 V, a weak-inversion V_GS cannot also cover 4 UT. The nMOS pair is short of 4 UT by 24.8 mV at ss_hot, 59.8 mV at ff_hot and 75.7 mV at ff, 1.08 V, 105 C in low mode, and by 12.9 mV there in fast mode. The pMOS pair is 7.9 mV short at VCM = 0 at ff, 1.08 V, 105 C in low mode. Near the rail the conducting pair then has some drain conductance, and gm variation, which these rows protect, meets its row at every locked corner and at ff, 1.08 V, 105 C (at most 15.9 %).
 
-On the crossings of the ranges (``make crossings`` on commit 9bf80d6 in a clean clone, committed as 8797840, the assembled buffer extracted, ``doc/crossings.rst``), two locked rows fall short in fast mode, in both phases: the phase margin reads 53.76 deg at ff, 1.32 V, 0 C (55.8 deg before the swap networks, crossings run of f26c046) and the gain margin 9.90 dB at tt with the passives at bcs (11.18 dB before). The locked corners hold both rows, and the design review (section "Chopped mode") keeps this open with the networks' cost. Every other locked row that a crossing can judge is met: gm variation at most 15.95 %, DC gain at least 70.02 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us. The fast-mode supply current reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. At the crossings the nMOS pair is also short of 4 UT by 37.4 and 67.6 mV at sf and fs, 1.08 V, 105 C in low mode and by 0.9 mV at fs, 1.08 V, 105 C in fast mode, and the pMOS pair by 6.5 mV at sf, 1.08 V, 105 C in low mode.
+On the crossings of the ranges (``make crossings`` on commit 9bf80d6 in a clean clone, committed as 8797840, the assembled buffer extracted, ``doc/crossings.rst``), two locked rows fall short in fast mode, in both phases: the phase margin reads 53.76 deg at ff, 1.32 V, 0 C (55.8 deg before the swap networks, crossings run of f26c046) and the gain margin 9.90 dB at tt with the passives at bcs (11.18 dB before). The locked corners hold both rows, and the design review (section "Chopped mode") keeps this open with the networks' cost. Every other locked row that a crossing can judge is met: gm variation at most 15.95 %, DC gain at least 70.02 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us with VDD ramped from 0 in 10 us. The fast-mode supply current reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. At the crossings the nMOS pair is also short of 4 UT by 37.4 and 67.6 mV at sf and fs, 1.08 V, 105 C in low mode and by 0.9 mV at fs, 1.08 V, 105 C in fast mode, and the pMOS pair by 6.5 mV at sf, 1.08 V, 105 C in low mode.
 
 Figures for integration
 -----------------------
@@ -888,6 +888,8 @@ These come from benches of their own, which ``make records`` ran at the four loc
      - 2.58
      -
      - sequencer counts
+
+The slew and settling rows are for a step from 0.1 V to VDD - 0.1 V and back, with 5 ns edges through 1 kOhm. A step nearer a rail can settle more slowly.
 
 Noise is an estimate from ngspice's .noise on the sparse solver, because ngspice has no periodic noise analysis; the 1 kOhm source resistor is made noiseless in the deck, so the figures are the buffer's own. The kit's rhigh and rppd resistors make exactly 4kTR of thermal noise in .noise (a scratch deck of each resistor alone at tt, 27 C, not kept). PSRR is from VDD, with the mode pin on the same supply in fast mode. The gm variation in fast mode is large because the pairs are in moderate inversion at the fast tail, where gm/I falls with current, and the nMOS pair's gm/I is lower than the pMOS pair's; no row limits it.
 

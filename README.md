@@ -188,7 +188,7 @@ Figures from the sign-off run of commit 7e050e1 (`signoff run signoff/bauxite_sp
 | idd_low, idd_fast | 40 uA, 300 uA | 26.9 uA | 277.3 uA | tt only |
 | function_typical, function_corners | at most 5 mV | 0.14 mV | 0.11 mV | 0.65 mV at ff_hot, low mode |
 | step_overshoot | at most 25 % | 0.1 % | 7.5 % | 8.9 % at ff_hot, fast mode |
-| startup | at most 50 us | 0 us | 0 us | 0 us at every corner |
+| startup (VDD ramped from 0 in 10 us) | at most 50 us | 0 us | 0 us | 0 us at every corner |
 | model_gbw_low, model_gbw_fast | at most 15 % | 3.2 % | 4.2 % | 4.9 % and 11.5 % at ff_hot (runs of c3a5e28) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0 | 0 | Icarus, no corner |
 | sequencer_slack, sequencer_routing | at least 0 ns, 0 violations | 0.1325 ns | 0 | the flow's slow and fast corners, 5 % derate |
@@ -212,9 +212,9 @@ Figures from the sign-off run of commit 7e050e1 (`signoff run signoff/bauxite_sp
 | idd_low_swap, idd_fast_swap (phase 1) | 40 uA, 300 uA | 26.9 uA | 277.3 uA | tt only |
 | function_corners_swap (phase 1) | at most 5 mV | 0.14 mV | 0.11 mV | 0.65 mV at ff_hot, low mode |
 
-The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD reached 90%; the bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.7 % against 8 %) and the one for offset sigma is met (0.651 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.02 dB in both phases), the gain margin at ss_cold in fast mode (0.30 dB, 0.29 dB in phase 1), the sequencer's hold slack at the fast corner (0.1325 ns), the phase margin at ss_cold in fast mode (2.8 deg) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). In fast mode the swap networks took 0.16 dB of the DC gain's margin at ff, 1.08 V, 105 C, 1.14 dB of the gain margin and 3.0 deg of the phase margin (open items below). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
+The mode change row, the model rows and the sequencer's rows run with the sequencer's own timing or without a mode, so their figure stands in the low-mode column. A startup figure of 0 us means the output was already within 5 mV of its input when VDD, ramped from 0 in 10 us, reached 90%. With a faster ramp the output is still settling at that point. The bench powers up with the input at 0.15 VDD and 0.85 VDD. The stretch row for gm variation is missed (10.7 % against 8 %) and the one for offset sigma is met (0.651 mV against 0.8 mV). The thinnest margins are dc_gain_ff_low in fast mode (0.02 dB in both phases), the gain margin at ss_cold in fast mode (0.30 dB, 0.29 dB in phase 1), the sequencer's hold slack at the fast corner (0.1325 ns), the phase margin at ss_cold in fast mode (2.8 deg) and the tail's headroom at ss_cold in fast mode (14.0 mV over the project's 25 mV). In fast mode the swap networks took 0.16 dB of the DC gain's margin at ff, 1.08 V, 105 C, 1.14 dB of the gain margin and 3.0 deg of the phase margin (open items below). The assembled buffer's own configuration (`signoff/bauxite_span_assembled.toml`) holds the follower's row at the four corners on the same extraction, with DRC, LVS, the extraction and the LEF check; its last line is SIGNOFF OPEN only for the area goal below.
 
-The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below), and both misses stand on the pending list as crossings:phase_margin_fast and crossings:gain_margin_fast. Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
+The crossings of the ranges (ff at 1.08 V and 105 C and at 1.32 V and 0 C; sf and fs at 1.08 V, at 0 C and 105 C; tt with the passives at bcs and at wcs), run with `make crossings` on commit 9bf80d6 (the assembled buffer extracted, committed as 8797840), show two locked rows short in fast mode, in both phases: the phase margin reads 53.8 deg at ff, 1.32 V, 0 C and the gain margin 9.90 dB at tt with the passives at bcs, where the crossings run of commit f26c046, before the swap networks, read 55.8 deg and 11.2 dB. The locked corners hold both rows; this is open with the networks' cost (below), and both misses stand on the pending list as crossings:phase_margin_fast and crossings:gain_margin_fast. Every other locked row that a crossing can judge is met: gm variation at most 15.9 %, DC gain at least 70.0 dB, ugb at least 1.52 and 9.70 MHz, tracking at most 0.69 mV, overshoot at most 12.9 % and start-up 0 us at every crossing, with VDD ramped from 0 in 10 us. The pairs lose drain voltage at their rail ends at the hot 1.08 V crossings (the out-of-reach rows above), and the fast-mode supply current, a row held at tt, reads 312.3 uA at ff, 1.32 V, 0 C, shown for information. The crossings table (`doc/crossings.rst`) has every figure.
 
 The CI run of commit c1ebc0d (`.ci/run` in a fresh clone with an empty HOME on 8 cores) took 22 min 20 s and was green. Its sign-off of the buffer took 1117.4 s for the rows and 86.1 s for the faults, with these verdicts: the buffer OPEN on its pending rows alone, the input core OPEN on its two tool rows, the assembled buffer OPEN on its area goal and the other blocks PASS. Its worst figures equal those of the results table's last column to their printed digits, the model rows included (4.87 and 11.51 %), and its bench times for the buffer are below, 7441 s (124 min) summed. In that run one operating point of the loop bench (ss_cold, fast mode, phase 0) and the mode change deck's at ss_cold were found only by ngspice's transient fallback after source stepping failed, which signoff notes; the loop bench's fold window there reads 108.72 mV against 108.56 mV in phase 1, whose point source stepping found. A command bench counts as one run, however many simulations it makes. The minutes are those that `signoff/bauxite_span.toml` gives each bench.
 
