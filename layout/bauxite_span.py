@@ -215,8 +215,9 @@ def main():
     # The 0.4 um Metal5 line ends in a 0.62 um pad, a TopVia1 (0.42 um) with 0.1 um on each side (TV1.c).
     route([land("bauxite_summing", "CASN", y=70.0), (201.0, 70.0), (201.0, 136.5)])
     miller_bottom = PLACES["bauxite_miller"][1]
-    core.box(METAL5, 200.69, 136.19, 201.31, 136.81)
-    stack(core, (200.69, 136.19, 201.31, 136.81), METAL5, TOPMETAL1,
+    casn_pad = (200.69, 136.19, 201.31, 136.81)
+    core.box(METAL5, *casn_pad)
+    stack(core, casn_pad, METAL5, TOPMETAL1,
           {TOPMETAL1: (200.18, 135.55, 201.82, miller_bottom + 1.0)})
 
     # CASP: to the Miller block's upper TopMetal1 strap, round its right side
@@ -226,8 +227,9 @@ def main():
     strap_end = PLACES["bauxite_miller"][0] + MILLER_SIZE[0] - 4.52
     # a 0.62 um Metal5 pad under the TopVia1, as for CASN
     route([casp, (229.5, casp[1]), (229.5, strap_top - 1.0)])
-    core.box(METAL5, 229.19, strap_top - 1.31, 229.81, strap_top - 0.69)
-    stack(core, (229.19, strap_top - 1.31, 229.81, strap_top - 0.69), METAL5, TOPMETAL1,
+    casp_pad = (229.19, strap_top - 1.31, 229.81, strap_top - 0.69)
+    core.box(METAL5, *casp_pad)
+    stack(core, casp_pad, METAL5, TOPMETAL1,
           {TOPMETAL1: (strap_end - 1.5, strap_top - 2.0, 230.3, strap_top)})
 
     # Swap lines from the mode block
