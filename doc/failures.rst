@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure found in simulation, with its cause and its fix. The entries up to the nMOS pair at the top rail were found while the first cut was designed; unless they say otherwise, their figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures. The entries after it were found while the design was closed at the crossings of the specification's ranges; their figures come from ``signoff sim`` runs of the project's benches on the schematic, with the crossings configuration (``signoff/crossings/bauxite_span_crossings.toml``) for the crossings and 30 fF of estimated drain wiring on each of NDP, NDM, PDP and PDM, before the core was drawn.
+Each entry is a failure found in simulation or in the layout, with its cause and its fix. The entries up to the nMOS pair at the top rail were found while the first cut was designed; unless they say otherwise, their figures come from the schematic, from operating-point, loop-gain and gm-sweep decks run on the kit's ngspice models during design; those scratch decks are not kept, and the benches in ``benches/`` now cover the same figures. The entries after it were found while the design was closed at the crossings of the specification's ranges; their figures come from ``signoff sim`` runs of the project's benches on the schematic, with the crossings configuration (``signoff/crossings/bauxite_span_crossings.toml``) for the crossings and 30 fF of estimated drain wiring on each of NDP, NDM, PDP and PDM, before the core was drawn.
 
 Output quiescent current three times too high
 ---------------------------------------------
@@ -318,3 +318,8 @@ Swap deck whose settling time measured a redirection
 -----------------------------------------------------
 
 The first swap deck computed its settling time as ``(time - edge)*(miss > 50u)*...``, and ngspice's control language took ``>`` for an output redirection: the line wrote a stray file named ``50u)*(time`` in the run folder and the settling time read 1.6 to 1.7 us at tt on the extraction, where the waveforms settle in 0.25 to 1.2 us. The comparisons are now written ``gt``, ``ge`` and ``le``, and the settling times agree with the waveforms (1096 ns for a swap at mid-supply whose tail reads 66 uV at 1.0 us and 21 uV at 1.4 us).
+
+TopVia1s outside Metal5 in the assembly
+---------------------------------------
+
+In the assembled layout (commit adf97ed) the CASN and CASP lines ended on their 0.4 um Metal5 route under a 0.42 um TopVia1, so each via stood 10 nm out of Metal5 on both sides and broke TV1.c (Metal5 enclosure of at least 0.1 um). The via-stack helper in ``layout/drawing.py`` draws only the metals above its lower layer, and left the Metal5 under these two vias to the route. The kit deck measures TV1.c with ``enclosed``, which does not flag a via edge that lies outside the metal, so signoff's DRC passed both. Each line now ends in a 0.62 um Metal5 pad. A KLayout script that subtracts each via level's two metals from its vias, run outside the repository on the GDS that ``make`` draws, found these two vias on adf97ed and none from Via1 to TopVia2 on the rebuilt assembly or on any of the six blocks.
